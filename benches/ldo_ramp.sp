@@ -1,0 +1,48 @@
+* ldo power-up, VDDH ramps with 0.5 mA load
+
+* 5 us ramp, reference present from the start
+vddh_fixed vddh_fixed 0 pwl(0 0 5u {vdd})
+vref_fixed vref_fixed 0 {vbg}
+rref_fixed vref_fixed vbg_fixed 10k
+xfixed vddh_fixed vbg_fixed out_fixed out_fixed 0 ldo
+rload_fixed out_fixed 0 2.4k
+
+* 5 us ramp, reference following VDDH
+vddh_follow vddh_follow 0 pwl(0 0 5u {vdd})
+bref_follow vref_follow 0 v=min(v(vddh_follow), {vbg})
+rref_follow vref_follow vbg_follow 10k
+xfollow vddh_follow vbg_follow out_follow out_follow 0 ldo
+rload_follow out_follow 0 2.4k
+
+* 1 ms ramp, reference following VDDH
+vddh_slow vddh_slow 0 pwl(0 0 1m {vdd})
+bref_slow vref_slow 0 v=min(v(vddh_slow), {vbg})
+rref_slow vref_slow vbg_slow 10k
+xslow vddh_slow vbg_slow out_slow out_slow 0 ldo
+rload_slow out_slow 0 2.4k
+
+.control
+save v(out_fixed) v(out_follow) v(out_slow)
+tran 5n 20u
+meas tran peak_fixed max v(out_fixed)
+meas tran peak_follow max v(out_follow)
+meas tran end_fixed find v(out_fixed) at=20u
+meas tran end_follow find v(out_follow) at=20u
+let vdd12_peak_v = peak_fixed
+print vdd12_peak_v
+let vdd12_peak_v = peak_follow
+print vdd12_peak_v
+let vdd12_final_v = end_fixed
+print vdd12_final_v
+let vdd12_final_v = end_follow
+print vdd12_final_v
+
+tran 200n 1.2m
+meas tran peak_slow max v(out_slow)
+meas tran end_slow find v(out_slow) at=1.2m
+let vdd12_peak_v = peak_slow
+print vdd12_peak_v
+let vdd12_final_v = end_slow
+print vdd12_final_v
+.endc
+.end

@@ -1,0 +1,125 @@
+"""The clock bench: trim at 27 C and 3.3 V, then the trimmed code over temperature at the corner's VDDH.
+
+Run by signoff as a command bench, from the project's root, once for each corner.
+"""
+
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from . import measure, trim
+
+TARGET = 12e6
+TRIM_TEMPERATURE = 27.0
+TRIM_SUPPLY = 3.3
+TEMPERATURES = (-40.0, -15.0, 5.0, 27.0, 50.0, 75.0, 100.0, 125.0)
+WORKERS = 4
+SETTLE = 1.0e-6
+STOP = 4.0e-6
+STEP_LIMIT = 1.0e-9
+FAILED = re.compile(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted")
+
+
+def deck(root, header, netlist, code, temperature, supply, vbg):
+    bits = " ".join(f"bit{index}={(code >> index) & 1}" for index in range(7))
+    return "\n".join([
+        f"* caltide clock, code {code}, {temperature:g} C, VDDH {supply:g} V",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{root}/spice/caltide.spice"',
+        f'.include "{root}/benches/clock_point.cir"',
+        f".param vddh={supply} vbg={vbg} {bits}",
+        f".temp {temperature}",
+        ".control",
+        "save v(clk) v(vdd12) i(vddh)",
+        f"tran 0.2n {STOP} 0 {STEP_LIMIT}",
+        "wrdata clock.txt v(clk) v(vdd12) i(vddh)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def supply_current(path, start, stop):
+    """Mean current drawn from VDDH between start and stop, by the trapezoid rule."""
+    rows = measure.read_columns(path, 3)
+    charge = 0.0
+    for before, after in zip(rows, rows[1:]):
+        low, high = max(before[0], start), min(after[0], stop)
+        if high > low:
+            charge += -(before[3] + after[3]) / 2 * (high - low)
+    return charge / (stop - start)
+
+
+class Bench:
+    def __init__(self, environment):
+        self.root = pathlib.Path.cwd()
+        self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
+        self.header = environment["SIGNOFF_HEADER"]
+        self.netlist = environment["SIGNOFF_NETLIST"]
+        self.supply = float(environment["SIGNOFF_VDD"])
+        self.vbg = float(environment.get("SIGNOFF_VBG", "1.2"))
+        self.done = {}
+
+    def point(self, code, temperature, supply):
+        key = (code, temperature, supply)
+        if key not in self.done:
+            folder = self.folder / f"code{code}_{temperature:g}C_{supply:g}V"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "clock.sp").write_text(deck(self.root, self.header, self.netlist, code, temperature, supply, self.vbg))
+            with open(folder / "ngspice.log", "w") as log:
+                finished = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            text = (folder / "ngspice.log").read_text(errors="replace")
+            if finished.returncode != 0 or FAILED.search(text) or not (folder / "clock.txt").exists():
+                raise measure.MeasureError(f"ngspice failed in {folder}")
+            clock = measure.clock_of_file(folder / "clock.txt", SETTLE, columns=3)
+            current = supply_current(folder / "clock.txt", clock.start, clock.stop)
+            self.done[key] = (clock, current)
+        return self.done[key]
+
+    def points(self, keys):
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            return list(pool.map(lambda key: self.point(*key), keys))
+
+    def frequencies(self, codes):
+        results = self.points([(code, TRIM_TEMPERATURE, TRIM_SUPPLY) for code in codes])
+        return {code: clock.frequency for code, (clock, _) in zip(codes, results)}
+
+
+def name_of(temperature):
+    return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+
+
+def main():
+    bench = Bench(os.environ)
+    found = trim.search(bench.frequencies, TARGET)
+    tried = found.tried
+    print(f"trim_code = {found.code}")
+    for code in (trim.LOWEST, trim.NOMINAL, trim.HIGHEST):
+        print(f"f_code{code}_mhz = {tried[code] / 1e6:.6f}")
+    print(f"span_low_pct = {(tried[trim.LOWEST] / tried[trim.NOMINAL] - 1) * 100:.4f}")
+    print(f"span_high_pct = {(tried[trim.HIGHEST] / tried[trim.NOMINAL] - 1) * 100:.4f}")
+    print(f"freq_mhz = {found.frequency / 1e6:.6f}")
+    _, current = bench.point(found.code, TRIM_TEMPERATURE, TRIM_SUPPLY)
+    print(f"iddh_ma = {current * 1e3:.5f}")
+
+    results = bench.points([(found.code, temperature, bench.supply) for temperature in TEMPERATURES])
+    curve, worst = measure.deviation([(temperature, clock.frequency) for temperature, (clock, _) in zip(TEMPERATURES, results)],
+                                     found.frequency)
+    for (temperature, value), (clock, _) in zip(curve, results):
+        print(f"f_{name_of(temperature)}c_mhz = {clock.frequency / 1e6:.6f}")
+        print(f"dev_{name_of(temperature)}c_pct = {value:.4f}")
+        print(f"duty_pct = {clock.duty * 100:.3f}")
+    print(f"worst_temp_c = {worst[0]:g}")
+    print(f"drift_pct = {abs(worst[1]):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"clock bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,135 @@
+"""Frequency, duty cycle and deviation of a clock, from its waveform as ngspice writes it."""
+
+import dataclasses
+import math
+
+WINDOW_PERIODS = 8
+AGREEMENT = 2e-4
+
+
+class MeasureError(Exception):
+    """The waveform can't give the figure asked for."""
+
+
+@dataclasses.dataclass
+class Clock:
+    frequency: float
+    duty: float
+    start: float
+    stop: float
+    windows: int
+
+
+def read_columns(path, columns):
+    """Rows of a wrdata file: time, then one value for each vector. Lines starting with # are comments."""
+    rows = []
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            if len(words) != 2 * columns:
+                raise MeasureError(f"{path}:{number}: {len(words)} fields where {2 * columns} were expected")
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            # wrdata repeats the time before every vector
+            if any(values[index] != values[0] for index in range(0, len(values), 2)):
+                raise MeasureError(f"{path}:{number}: the time columns disagree")
+            rows.append([values[0], *values[1::2]])
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no waveform")
+    for before, after in zip(rows, rows[1:]):
+        if after[0] < before[0]:
+            raise MeasureError(f"{path}: time runs backwards at {after[0]:g} s")
+    return rows
+
+
+def crossings(times, values, threshold):
+    """Interpolated times at which the signal crosses the threshold, rising and falling."""
+    rising, falling = [], []
+    for index in range(1, len(times)):
+        low, high = values[index - 1], values[index]
+        if (low < threshold) == (high < threshold) or times[index] == times[index - 1]:
+            continue
+        moment = times[index - 1] + (threshold - low) * (times[index] - times[index - 1]) / (high - low)
+        (rising if high >= threshold else falling).append(moment)
+    return rising, falling
+
+
+def settled_clock(times, values, threshold, skip=0.0):
+    """The clock once two successive windows of eight periods agree within 0.02%.
+
+    Windows start at a rising edge and do not overlap. The frequency is that of the later window, and the duty
+    cycle is the mean over its periods. A clock that never settles before the waveform ends is an error.
+    """
+    rising, falling = crossings(times, values, threshold)
+    rising = [moment for moment in rising if moment >= skip]
+    starts = rising[::WINDOW_PERIODS]
+    if len(starts) < 3:
+        raise MeasureError(f"only {len(rising)} rising edges after {skip:g} s, where {2 * WINDOW_PERIODS + 1} are needed")
+    previous = None
+    for count, (start, stop) in enumerate(zip(starts, starts[1:]), 1):
+        frequency = WINDOW_PERIODS / (stop - start)
+        if previous is not None and abs(frequency / previous - 1) <= AGREEMENT:
+            return Clock(frequency, duty(rising, falling, start, stop), start, stop, count)
+        previous = frequency
+    raise MeasureError(f"no two successive windows of {WINDOW_PERIODS} periods agree within {AGREEMENT:.2%} "
+                       f"in {len(rising) - 1} periods")
+
+
+def duty(rising, falling, start, stop):
+    """Mean high time over period, for the periods that begin at rising edges from start to before stop."""
+    edges = [moment for moment in rising if start <= moment <= stop]
+    highs = []
+    for begin, end in zip(edges, edges[1:]):
+        fall = [moment for moment in falling if begin < moment < end]
+        if len(fall) != 1:
+            raise MeasureError(f"{len(fall)} falling edges in the period from {begin:g} s")
+        highs.append((fall[0] - begin) / (end - begin))
+    return sum(highs) / len(highs)
+
+
+def clock_of_file(path, skip=0.0, columns=2):
+    """A settled clock from a wrdata file of v(clk), v(vdd12) and perhaps more, crossing at half of the mean VDD12."""
+    rows = read_columns(path, columns)
+    times = [row[0] for row in rows]
+    kept = [row[2] for row in rows if row[0] >= skip]
+    if not kept:
+        raise MeasureError(f"{path}: the waveform ends before {skip:g} s")
+    threshold = sum(kept) / len(kept) / 2
+    return settled_clock(times, [row[1] for row in rows], threshold, skip)
+
+
+def deviation(points, reference):
+    """Per cent deviation of each (temperature, frequency) from the reference frequency, and the worst one."""
+    if not points:
+        raise MeasureError("no frequency points")
+    if not reference > 0:
+        raise MeasureError(f"reference frequency {reference!r}")
+    curve = [(temperature, (frequency / reference - 1) * 100) for temperature, frequency in points]
+    for temperature, value in curve:
+        if math.isnan(value):
+            raise MeasureError(f"no frequency at {temperature:g} C")
+    worst = max(curve, key=lambda point: abs(point[1]))
+    return curve, worst
+
+
+def startup_time(times, values, threshold, since, tolerance=0.01, final_periods=WINDOW_PERIODS, final_spread=1e-3):
+    """Time from since until the clock's periods stay within tolerance of the final period.
+
+    The final period is the mean of the last eight, which must agree with it within 0.1%, and the waveform must
+    hold at least twice that many periods, or the clock is taken as not settled.
+    """
+    rising, _ = crossings(times, values, threshold)
+    rising = [moment for moment in rising if moment >= since]
+    periods = [after - before for before, after in zip(rising, rising[1:])]
+    if len(periods) < 2 * final_periods:
+        raise MeasureError(f"{len(periods)} periods after {since:g} s, where {2 * final_periods} are needed")
+    final = sum(periods[-final_periods:]) / final_periods
+    if any(abs(period / final - 1) > final_spread for period in periods[-final_periods:]):
+        raise MeasureError(f"the clock is still moving at {rising[-1]:g} s")
+    outside = [index for index, period in enumerate(periods) if abs(period / final - 1) > tolerance]
+    first = outside[-1] + 1 if outside else 0
+    return rising[first] - since

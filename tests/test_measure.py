@@ -1,0 +1,82 @@
+import math
+import pathlib
+
+import pytest
+
+from caltide import measure
+
+CASES = pathlib.Path(__file__).parent / "cases"
+PERIOD = 1 / 12e6
+
+
+def test_clock_frequency_and_duty():
+    clock = measure.clock_of_file(CASES / "clock_12mhz_duty40.txt")
+    assert clock.frequency == pytest.approx(12e6, rel=1e-6)
+    assert clock.duty == pytest.approx(0.40, abs=1e-4)
+
+
+def test_duty_above_half_and_threshold_from_supply():
+    clock = measure.clock_of_file(CASES / "clock_12mhz_duty60_supply1v1.txt")
+    assert clock.frequency == pytest.approx(12e6, rel=1e-6)
+    assert clock.duty == pytest.approx(0.60, abs=1e-4)
+
+
+def test_settling_clock_waits_for_two_agreeing_windows():
+    periods = [PERIOD * (1 + 0.01 * math.exp(-n / 6)) for n in range(80)]
+    windows = [8 / sum(periods[start:start + 8]) for start in range(0, 72, 8)]
+    later = next(index for index in range(1, len(windows)) if abs(windows[index] / windows[index - 1] - 1) <= 2e-4)
+
+    clock = measure.clock_of_file(CASES / "clock_settling.txt")
+    assert later > 1
+    assert clock.windows == later + 1
+    assert clock.frequency == pytest.approx(windows[later], rel=1e-7)
+    assert clock.start == pytest.approx(sum(periods[:8 * later]) + 0.5e-9, rel=1e-9)
+
+
+def test_clock_that_never_settles_fails():
+    with pytest.raises(measure.MeasureError, match="agree"):
+        measure.clock_of_file(CASES / "clock_drifting.txt")
+
+
+def test_truncated_waveform_fails():
+    with pytest.raises(measure.MeasureError, match="rising edges"):
+        measure.clock_of_file(CASES / "clock_truncated.txt")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.clock_of_file(CASES / "clock_garbled.txt")
+
+
+def test_missing_file_fails():
+    with pytest.raises(OSError):
+        measure.clock_of_file(CASES / "no_such_clock.txt")
+
+
+def read_curve(name):
+    rows = [line.split() for line in (CASES / name).read_text().splitlines() if not line.startswith("#")]
+    return [(float(temperature), float(frequency)) for temperature, frequency in rows]
+
+
+@pytest.mark.parametrize("name, temperature, value", [
+    ("deviation_worst_first.txt", -40, -1.0),
+    ("deviation_worst_last.txt", 125, -1.0),
+    ("deviation_positive_worst.txt", 125, 0.75),
+])
+def test_deviation_finds_the_worst_point(name, temperature, value):
+    curve, worst = measure.deviation(read_curve(name), 12e6)
+    assert worst == (temperature, pytest.approx(value, abs=1e-9))
+    assert len(curve) == len(read_curve(name))
+
+
+def test_deviation_keeps_the_sign():
+    curve, _ = measure.deviation(read_curve("deviation_worst_first.txt"), 12e6)
+    assert curve[0][1] == pytest.approx(-1.0)
+    assert curve[-1][1] == pytest.approx(0.5)
+
+
+def test_deviation_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.deviation([], 12e6)
+    with pytest.raises(measure.MeasureError):
+        measure.deviation([(27, 12e6)], 0.0)
