@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test unit signoff clock pending clean
+.PHONY: all netlists test unit signoff clock pending record compensation ring-temperature clean
 
 all: netlists
 
@@ -34,6 +34,24 @@ test: netlists unit signoff pending
 
 clock: netlists
 	signoff sim signoff/caltide.toml clock --corner tt
+
+# records of longer runs, failures included
+record: netlists
+	-signoff run signoff/caltide.toml
+	{ echo "Written by make record: build/signoff/caltide/spec/table.md of signoff run signoff/caltide.toml."; echo; \
+	  cat build/signoff/caltide/spec/table.md; } > runs/signoff_table.md
+
+compensation: netlists
+	{ echo "Written by make compensation: signoff sim of the benches clock and uncompensated at tt."; \
+	  signoff sim signoff/caltide.toml clock --corner tt --out build/signoff/compensation.clock; \
+	  signoff sim signoff/caltide.toml uncompensated --corner tt --out build/signoff/compensation.uncompensated; \
+	} > runs/compensation_tt.txt 2>&1
+
+ring-temperature: netlists
+	{ echo "Written by make ring-temperature: signoff sim of the bench ring_temperature at each corner."; \
+	  for corner in tt slow_cold fast_hot; do \
+	    signoff sim signoff/caltide.toml ring_temperature --corner $$corner --out build/signoff/ring_temperature.$$corner; \
+	  done; } > runs/ring_temperature_sim.txt 2>&1
 
 clean:
 	rm -rf build

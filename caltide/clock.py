@@ -18,7 +18,7 @@ TRIM_SUPPLY = 3.3
 TEMPERATURES = (-40.0, -15.0, 5.0, 27.0, 50.0, 75.0, 100.0, 125.0)
 WORKERS = 4
 SETTLE = 1.0e-6
-STOP = 4.0e-6
+STOP = 6.0e-6
 STEP_LIMIT = 1.0e-9
 FAILED = re.compile(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted")
 
@@ -54,12 +54,27 @@ def supply_current(path, start, stop):
     return charge / (stop - start)
 
 
+PAIR_OUTPUTS = re.compile(r"(?m)^XMS[123] ICOMP .*\n")
+
+
+def without_pairs(netlist, folder):
+    """A copy of the netlist whose generator sums I_0's share alone, for the run that shows what the pairs do."""
+    text = pathlib.Path(netlist).read_text()
+    start, end = text.index(".subckt tcgen "), text.index(".ends", text.index(".subckt tcgen "))
+    generator, count = PAIR_OUTPUTS.subn("", text[start:end])
+    if count != 3:
+        raise measure.MeasureError(f"found {count} of the three pair outputs XMS1 to XMS3 in tcgen")
+    path = folder / "cells_without_pairs.spice"
+    path.write_text(text[:start] + generator + text[end:])
+    return str(path)
+
+
 class Bench:
-    def __init__(self, environment):
+    def __init__(self, environment, pairs=True):
         self.root = pathlib.Path.cwd()
         self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
         self.header = environment["SIGNOFF_HEADER"]
-        self.netlist = environment["SIGNOFF_NETLIST"]
+        self.netlist = environment["SIGNOFF_NETLIST"] if pairs else without_pairs(environment["SIGNOFF_NETLIST"], self.folder)
         self.supply = float(environment["SIGNOFF_VDD"])
         self.vbg = float(environment.get("SIGNOFF_VBG", "1.2"))
         self.done = {}
@@ -93,8 +108,8 @@ def name_of(temperature):
     return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
 
 
-def main():
-    bench = Bench(os.environ)
+def main(arguments):
+    bench = Bench(os.environ, pairs="--without-pairs" not in arguments)
     found = trim.search(bench.frequencies, TARGET)
     tried = found.tried
     print(f"trim_code = {found.code}")
@@ -119,7 +134,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except measure.MeasureError as error:
         print(f"clock bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -29,6 +29,33 @@ Light-load overshoot at power-up
    whole-macro startup bench holds the macro's own peak to 1.32 V (row startup_peak). The case at 20 uA is not
    covered by a row.
 
+Compensation generator
+----------------------
+
+Ratioed mirror 60% high
+   An NMOS mirror ratioed by width (4 um into 16 um) in weak inversion came out 60% high, and the error moved
+   with temperature. Fix: every ratioed mirror is built from unit devices.
+
+Offset sweep lost samples
+   Sweeping temperature upward from -60 C, the operating point failed in 8 of 30 mismatch samples. Fix: the
+   offset bench sweeps downward from 150 C, where the first operating point is easy.
+
+Wire loads shorted into the ladder
+   Wire-load symbols placed on top of ladder labels joined two taps without a warning from xschem. Only its exit
+   code showed it. Fix: the loads were moved, and the Makefile stops on a failed netlist.
+
+Reference loop at rest
+   With the OTA's tail mirrored from I_0, the reference loop has a second operating point at zero current. Held
+   at zero and released (ref_release), I_0 stayed at 2.7e-5 uA at slow_cold and escaped only through leakage,
+   after about 8 us, at tt. Fix: the OTA's tail is fed from a resistor on VDD12, so the OTA always has current.
+   I_0 now reaches 12.57 uA at every corner.
+
+The compensation tuned for a linear ring
+   The generator was first tuned to make I_COMP(T) proportional to the inverse of the ring's frequency at a fixed
+   tail current. The whole macro then drifted from -6.96% at -40 C to +3.79% at 125 C at tt (clock bench), because
+   the ring's frequency goes as about I_TAIL to the power 1.6 (f at codes 0, 64 and 127 is 7.748, 12.411 and
+   17.683 MHz). The generator was retuned against the whole macro.
+
 Ring and replica bias
 ---------------------
 
@@ -52,3 +79,17 @@ Random copy error of VBP near 6 mV
    Cause: short sinks in moderate inversion in the two copies that make REPGATE and VBP. Fix: sinks of 1/10 um
    in strong inversion and diodes of 2/4 um, giving an estimated 1.9 mV sigma from the kit's matching
    coefficients. No mismatch run was made.
+
+Frequency law of the ring
+   At I_REF = 27 uA the ring swings about 0.36 V of the 0.6 V that the replica sets, and its frequency follows
+   the loads rather than I_TAIL / (k C_NODE V_SW). f at 27 C is 12.26 MHz at tt, 15.53 MHz at slow_cold and
+   11.65 MHz at fast_hot, and over -40 to 125 C it moves +4.3 to -6.0% at tt, +16.3 to -21.3% at slow_cold and
+   -4.6 to +5.8% at fast_hot (runs/ring_temperature.txt). Cause: each node falls at the diode half's share s of
+   I_TAIL and rises at 1 - s, and both levels are reached within a half period only while s stays near 0.35 to
+   0.47. At V_SW = 0.6 V and a fixed I_TAIL that share is set by the load PMOS alone at V_SG = V_SW, and it spreads
+   by a factor of 2.1 to 2.5 over process and temperature (a diode-connected device alone at 0.6 V, L from 0.35
+   to 4 um). Scaling C_NODE only rescales time. Fix tried: five load sizings (diode and bias devices from
+   3/1 um to 6.8/2 um) and a larger MIM, on a scratch bench that reproduces the recorded frequencies within 0.3%.
+   None brought the corners' deviation curves closer than the present sizing (15.5% between slow_cold and tt,
+   11.6% between fast_hot and tt), and sizings with a weak bias device railed the replica loop. The drift at
+   the corners therefore stays open until the plan changes the swing or the load, which needs its own review.

@@ -89,13 +89,17 @@ Second review
    * - S2
      - The reference loop of the generator can rest at zero current, and a fast start-up ramp hides it.
      - high
-     - See the generator's start-up path in doc/design_notes.rst.
+     - The OTA's tail is fed from a resistor on VDD12, so the loop cannot rest at zero. Held at zero and
+       released, I_0 reaches 12.57 uA at every corner, where the reviewed circuit stayed at 2.7e-5 uA.
      - ref_release, row ref_release_current.
    * - S3
      - The VBP output buffer's own loop is never checked for stability.
      - medium
-     - See the replica bias in doc/design_notes.rst.
-     - bias_loop.
+     - The VBP buffer is no feedback amplifier. The OTA output drives two identical NMOS sinks into PMOS diodes,
+       one making the replica's load gate and one making VBP, so there is no loop to break. The copy error is
+       0.003 to 0.045 mV at DC over the corners and codes, and about 1.9 mV sigma estimated from the kit's
+       matching coefficients (no mismatch run).
+     - bias_loop prints vbp_copy_mv. The random copy error is open until a mismatch run is made.
 
 Cases that held
 ---------------
