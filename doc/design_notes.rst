@@ -93,3 +93,25 @@ Frequency law of the ring
    None brought the corners' deviation curves closer than the present sizing (15.5% between slow_cold and tt,
    11.6% between fast_hot and tt), and sizings with a weak bias device railed the replica loop. The drift at
    the corners therefore stays open until the plan changes the swing or the load, which needs its own review.
+
+Whole macro
+-----------
+
+Transient operating point failed
+   With some generator sizings the whole-macro transient stopped at its operating point ('timestep too small'
+   after singular matrices among the inner nodes of the rppd ladder), while the plain operating point of the same
+   deck converged. Cause: the .ic that kicks the ring holds two ring nodes during the operating point, and the
+   gmin and source stepping then met the ladder's 96 floating-body resistor models. Fix: every bench runs with
+   rshunt = 1e12 (1 pA per volt from every node), which removes the singular matrices and changes no figure.
+
+Frequency points that did not settle at slow_cold
+   At slow_cold and code 0 (7.6 MHz) the bias loops take about 3 us to settle within 0.02%, and a 4 us transient
+   gave only 22 periods after the first microsecond, so the clock bench failed. Fix: every clock and supply
+   transient runs 6 us. One frequency point then takes about 85 s of CPU at tt, against the plan's 60 s.
+
+Trim steps larger than planned
+   The ring's frequency goes as about I_TAIL to the power 1.2 to 2 (from codes 0, 64 and 127 at the three
+   corners), so one LSB moves f by 0.5 to 0.8% instead of 0.39%, and the trimmed frequency can land up to 0.4%
+   from 12 MHz. The codes either side of the target then bracket it only after the search steps on, which it
+   does for up to four more codes. The trim spans are wider than planned (-29.9 to -43.4% and +29.2 to +42.5%),
+   so a larger B could buy resolution, but at fast_hot the low span has only 5.9% to spare.

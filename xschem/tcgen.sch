@@ -636,3 +636,7 @@ C {sg13g2_pr/cap_cpara.sym} 1520 -450 0 0 {name=CW8 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1520 -480 0 0 {name=l341 sig_type=std_logic lab=vi0}
 C {lab_pin.sym} 1520 -420 0 0 {name=l342 sig_type=std_logic lab=VSS}
 T {R_0 line} 1535 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 -450 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1680 -480 0 0 {name=l343 sig_type=std_logic lab=vbe}
+C {lab_pin.sym} 1680 -420 0 0 {name=l344 sig_type=std_logic lab=VSS}
+T {npn node to divider} 1695 -460 0 0 0.2 0.2 {}
