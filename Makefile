@@ -42,10 +42,11 @@ record: netlists
 	  cat build/signoff/caltide/spec/table.md; } > runs/signoff_table.md
 
 compensation: netlists
-	{ echo "Written by make compensation: signoff sim of the benches clock and uncompensated at tt."; \
-	  signoff sim signoff/caltide.toml clock --corner tt --out build/signoff/compensation.clock; \
-	  signoff sim signoff/caltide.toml uncompensated --corner tt --out build/signoff/compensation.uncompensated; \
-	} > runs/compensation_tt.txt 2>&1
+	signoff sim signoff/caltide.toml clock --corner tt --out build/signoff/compensation.clock > build/compensation.clock.txt 2>&1 & \
+	signoff sim signoff/caltide.toml uncompensated --corner tt --out build/signoff/compensation.uncompensated > build/compensation.uncompensated.txt 2>&1; \
+	wait
+	{ echo "Written by make compensation: signoff sim of the benches clock and uncompensated at tt."; echo; \
+	  cat build/compensation.clock.txt; echo; cat build/compensation.uncompensated.txt; } > runs/compensation_tt.txt
 
 ring-temperature: netlists
 	{ echo "Written by make ring-temperature: signoff sim of the bench ring_temperature at each corner."; \
