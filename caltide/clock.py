@@ -133,8 +133,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except measure.MeasureError as error:
-        print(f"clock bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_bench("clock", lambda: main(sys.argv[1:]))

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import sys
 
 WINDOW_PERIODS = 8
 AGREEMENT = 2e-4
@@ -18,6 +19,15 @@ class Clock:
     start: float
     stop: float
     windows: int
+
+
+def run_bench(name, main):
+    """Run a bench script's main, which exits non-zero with the reason where the waveform can't give its figures."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def read_columns(path, columns):

@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import sys
 
 from . import measure
 
@@ -22,8 +21,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(pathlib.Path(os.environ["SIGNOFF_DIR"]))
-    except measure.MeasureError as error:
-        print(f"supply bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_bench("supply", lambda: main(pathlib.Path(os.environ["SIGNOFF_DIR"])))

@@ -54,7 +54,13 @@ The compensation tuned for a linear ring
    The generator was first tuned to make I_COMP(T) proportional to the inverse of the ring's frequency at a fixed
    tail current. The whole macro then drifted from -6.96% at -40 C to +3.79% at 125 C at tt (clock bench), because
    the ring's frequency goes as about I_TAIL to the power 1.6 (f at codes 0, 64 and 127 is 7.748, 12.411 and
-   17.683 MHz). The generator was retuned against the whole macro.
+   17.683 MHz). Fix: runs of the whole macro at codes 53 and 69 gave the local exponent at each temperature, 2.32
+   at -40 C falling to 1.37 at 125 C, and from it the ratio that I_COMP must follow (0.9855 at -40 C to 1.0398 at
+   125 C). Taps vr1 and vr2 moved to segments 26 and 28, the pair loads became 4 units and the pair outputs 10, 7
+   and 14 units. The first two whole-macro runs of that sizing stopped at their operating point (see below). The
+   third gave a worst deviation of +0.50% at -40 C at tt (clock bench), so drift_typical is met and the stretch
+   row (0.4%) is missed by 0.1%. A DC model of the three-pair sum reaches about 0.41% at best, so the stretch row
+   needs a fourth pair or finer output ratios.
 
 Ring and replica bias
 ---------------------
@@ -100,9 +106,13 @@ Whole macro
 Transient operating point failed
    With some generator sizings the whole-macro transient stopped at its operating point ('timestep too small'
    after singular matrices among the inner nodes of the rppd ladder), while the plain operating point of the same
-   deck converged. Cause: the .ic that kicks the ring holds two ring nodes during the operating point, and the
-   gmin and source stepping then met the ladder's 96 floating-body resistor models. Fix: every bench runs with
-   rshunt = 1e12 (1 pA per volt from every node), which removes the singular matrices and changes no figure.
+   deck converged. The .ic that kicks the ring holds two ring nodes during that operating point. Op-only runs of
+   39 bench points showed that the failures depend on the netlist's topology and line order rather than on
+   values, and that only the npn with selft=0 together with the 96 ladder segments provokes them. Fix: every
+   bench runs with rshunt = 1e12, which removes the singular matrices. Its 1 pA per volt is far below the
+   smallest bias current of the macro (about 0.1 uA in each unit device of the trim DAC). With it, a generator
+   sizing that had stopped at its operating point ran every point. No figure was compared with and without the
+   shunt. The ladder is also written from the top down, the one order that passed all 39 points without it.
 
 Frequency points that did not settle at slow_cold
    At slow_cold and code 0 (7.6 MHz) the bias loops take about 3 us to settle within 0.02%, and a 4 us transient
