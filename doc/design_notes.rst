@@ -120,8 +120,12 @@ Frequency points that did not settle at slow_cold
    transient runs 6 us. One frequency point then takes about 85 s of CPU at tt, against the plan's 60 s.
 
 Trim steps larger than planned
-   The ring's frequency goes as about I_TAIL to the power 1.2 to 2 (from codes 0, 64 and 127 at the three
-   corners), so one LSB moves f by 0.5 to 0.8% instead of 0.39%, and the trimmed frequency can land up to 0.4%
-   from 12 MHz. The codes either side of the target then bracket it only after the search steps on, which it
-   does for up to four more codes. The trim spans are wider than planned (-29.9 to -43.4% and +29.2 to +42.5%),
-   so a larger B could buy resolution, but at fast_hot the low span has only 5.9% to spare.
+   The ring's frequency goes as about I_TAIL to the power 1.1 to 2.3, depending on corner, temperature and code,
+   so one LSB moves f by 0.5 to 0.8% instead of the planned 0.39%. At slow_cold the codes either side of 12 MHz
+   are 42 (11.956 MHz) and 43 (12.040 MHz), 0.70% apart, and neither lies within 0.3% (clock bench, 2026-12-23),
+   so freq_trimmed is open there. The interpolated code also misses the bracket by a few codes, and the search
+   steps on, for up to four more codes. A larger B would cut the step, but the spans leave little room: with
+   B = 190 the span is +28.7% at slow_cold, where f saturates at high current (exponent 1.14), and -30.1% at
+   fast_hot (exponent 1.23). B above about 239 fails trim_span_high at slow_cold, B above about 250 fails
+   trim_span_low at fast_hot, and the step at slow_cold stays under 0.6% only for B + code above about 275. No
+   linear binary DAC meets all three, so the fix belongs with the ring's frequency law.
