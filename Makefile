@@ -22,6 +22,7 @@ build/xschem:
 	mkdir -p $@
 
 unit:
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
@@ -45,8 +46,15 @@ compensation: netlists
 	signoff sim signoff/caltide.toml clock --corner tt --out build/signoff/compensation.clock > build/compensation.clock.txt 2>&1 & \
 	signoff sim signoff/caltide.toml uncompensated --corner tt --out build/signoff/compensation.uncompensated > build/compensation.uncompensated.txt 2>&1; \
 	wait
-	{ echo "Written by make compensation: signoff sim of the benches clock and uncompensated at tt."; echo; \
-	  cat build/compensation.clock.txt; echo; cat build/compensation.uncompensated.txt; } > runs/compensation_tt.txt
+	$(MAKE) runs/compensation_tt.txt
+
+# the summary lists every point that ran, so a point that stopped still shows the others
+runs/compensation_tt.txt: build/compensation.clock.txt build/compensation.uncompensated.txt
+	{ echo "Written by make compensation: signoff sim of the benches clock and uncompensated at tt,"; \
+	  echo "then python3 -m caltide.summary over their run folders."; echo; \
+	  cat build/compensation.clock.txt; echo; cat build/compensation.uncompensated.txt; echo; \
+	  $(PYTHON) -m caltide.summary build/signoff/compensation.clock/spec/clock/tt \
+	    build/signoff/compensation.uncompensated/spec/uncompensated/tt; } | sed 's#$(CURDIR)/##g' > $@
 
 ring-temperature: netlists
 	{ echo "Written by make ring-temperature: signoff sim of the bench ring_temperature at each corner."; \

@@ -129,3 +129,8 @@ Trim steps larger than planned
    fast_hot (exponent 1.23). B above about 239 fails trim_span_high at slow_cold, B above about 250 fails
    trim_span_low at fast_hot, and the step at slow_cold stays under 0.6% only for B + code above about 275. No
    linear binary DAC meets all three, so the fix belongs with the ring's frequency law.
+
+Transient stopped at 125 C without the pairs
+   The run of the whole macro with the pair outputs taken out of the sum stopped at 4.78 us of its 125 C point
+   with 'timestep too small', the npn of the generator named as the trouble (make compensation). The clock
+   bench's own 125 C points ran at all three corners, so the product's rows are not affected. Not fixed yet.

@@ -39,6 +39,13 @@ def write_startup(name, clock_start, periods):
     (HERE / name).write_text("\n".join(lines) + "\n")
 
 
+def write_point(name, rows, current=-0.35e-3):
+    """A clock bench's wrdata file: v(clk), v(vdd12) and i(vddh)."""
+    lines = [NOTE] + [f" {time:.15e}  {clock:.15e}  {time:.15e}  {supply:.15e}  {time:.15e}  {current:.15e}"
+                      for time, clock, supply in rows]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
+
 def main():
     period = 1 / 12e6
     write_wrdata("clock_12mhz_duty40.txt", clock_rows([period] * 40, 0.40))
@@ -48,6 +55,7 @@ def main():
     write_wrdata("clock_settling.txt", clock_rows([period * (1 + 0.01 * math.exp(-n / 6)) for n in range(80)], 0.5))
     # period drifts 0.01% every period and never settles
     write_wrdata("clock_drifting.txt", clock_rows([period * (1 + 1e-4 * n) for n in range(60)], 0.5))
+    write_point("point_12mhz.txt", clock_rows([period] * 40, 0.5))
     write_wrdata("clock_truncated.txt", clock_rows([period] * 12, 0.5))
     write_wrdata("clock_garbled.txt", clock_rows([period] * 40, 0.5), garble=70)
 

@@ -26,22 +26,51 @@ A 7-bit static trim scales that current for a one-point trim at 27 C and 3.3 V.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematics of all six blocks, with estimated wire loads (no block
+is drawn yet). Unless a row says otherwise it comes from the signoff run that CI made on a clean clone on
+2026-12-23, whose table is kept in runs/signoff_table.md.
+
+| Figure | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Frequency after trim at 27 C, 3.3 V | 11.964 to 12.036 MHz | 12.007 (code 57) | 12.040 (code 43) | 11.978 (code 35) | met at tt and fast_hot, open at slow_cold |
+| Drift over -40 to 125 C after trim | 1.0% at tt, 1.5% at every corner | 0.50% | 18.06% | 10.23% | met at tt, open at the corners |
+| Trim span, code 0 and code 127 against code 64 | -24% and +24% | -37.8%, +41.9% | -42.8%, +28.7% | -30.1%, +37.8% | met |
+| Frequency change over VDDH 3.0 to 3.6 V, code 64 | 0.2% | 0.005% | 0.004% | 0.0007% | met |
+| Duty cycle over the drift sweep | 47 to 53% | 49.97 to 49.99% | 49.95 to 49.98% | 50.01 to 50.04% | met |
+| Current from VDDH, 27 C, trimmed | 1.0 mA | 0.350 mA | | | met |
+| Compensation-pair offset sigma, 30 samples | 2.0 mV | 0.96, 1.44, 1.02 mV | | | met |
+| Loop phase margin, ldo, replica bias, reference | 45 degrees | | | | met, least 53.5 at fast_hot (ldo) |
+| Loop gain margin, ldo, replica bias, reference | 10 dB | | | | met, least 16.6 dB at fast_hot (ldo) |
+| Start-up, VDDH at 90% to CLK within 1% | 20 us | 1.61 us | 2.35 us | 1.01 us | met |
+| Highest VDD12 at power-up, whole macro | 1.32 V | | | 1.297 V at worst | met |
+| Model against transistors | 0.3% | | | | open, the model is not built |
+
+The pair currents do real work. At tt, with the pairs in the sum, the trimmed clock stays within +0.50% and
+-0.39% of its 27 C frequency from -40 to 125 C. With the three pair outputs taken out of the sum (bench
+uncompensated, run by make compensation and kept in runs/compensation_tt.txt) the trim clamps at code 127 and the
+clock moves from +1.62% at -15 C to -3.24% at 100 C. That run stopped at its 125 C point with 'timestep too small'
+at 4.78 us, where the windows measured before the stop read -3.68%. The ring alone at a fixed tail current moves
++4.3 to -6.0% at tt (runs/ring_temperature.txt).
+
+Open items, with their reasons, are listed in signoff/pending.
 
 ## Running it
 
-On a fresh machine of the project's kind (Debian with the chip tools and the IHP SG13G2 kit under `$PDK_ROOT`):
+On a fresh machine of the project's kind (Debian with the chip tools and the IHP SG13G2 kit under `$PDK_ROOT`),
+each of these two commands does all of its own set-up:
 
 ```
-python3 -m pip install pytest
 make clock
+make test
 ```
 
 `make clock` netlists the schematics and runs the whole clock at the typical corner: the trim search at 27 C and
 3.3 V, then the trimmed code from -40 to 125 C, printing the trimmed frequency (`freq_mhz`) and the drift
-(`drift_pct`). `make test` builds everything from source, runs the measurement tests and `signoff run` on each
-configuration in signoff/, and prints signoff/pending. CI runs `.ci/run`, which installs what it needs and calls
-`make test`.
+(`drift_pct`). `make test` installs pytest where it is missing, builds everything from source, runs the tests of
+the measurement code and `signoff run` on each configuration in signoff/, and prints signoff/pending. CI runs
+`.ci/run`, which installs what it needs and calls `make test`. Longer records are make targets: `make compensation`
+(the clock with and without the pair currents), `make ring-temperature` and `make record` (the table of a whole
+`signoff run`).
 
 The project needs `signoff`, the sign-off tool installed on these machines. It judges every row of
 signoff/caltide.limits.toml (an equal copy of the locked limits) and the project's own rows in
