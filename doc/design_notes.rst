@@ -121,16 +121,19 @@ Frequency points that did not settle at slow_cold
 
 Trim steps larger than planned
    The ring's frequency goes as about I_TAIL to the power 1.1 to 2.3, depending on corner, temperature and code,
-   so one LSB moves f by 0.5 to 0.8% instead of the planned 0.39%. At slow_cold the codes either side of 12 MHz
-   are 42 (11.956 MHz) and 43 (12.040 MHz), 0.70% apart, and neither lies within 0.3% (clock bench, 2026-12-23),
-   so freq_trimmed is open there. The interpolated code also misses the bracket by a few codes, and the search
-   steps on, for up to four more codes. A larger B would cut the step, but the spans leave little room: with
-   B = 190 the span is +28.7% at slow_cold, where f saturates at high current (exponent 1.14), and -30.1% at
-   fast_hot (exponent 1.23). B above about 239 fails trim_span_high at slow_cold, B above about 250 fails
-   trim_span_low at fast_hot, and the step at slow_cold stays under 0.6% only for B + code above about 275. No
-   linear binary DAC meets all three, so the fix belongs with the ring's frequency law.
+   so one LSB moved f by 0.5 to 0.8% instead of the planned 0.39%. With B = 190 and a 254-unit input diode the
+   codes either side of 12 MHz at slow_cold were 42 (11.956 MHz) and 43 (12.040 MHz), 0.70% apart, and neither
+   lay within 0.3%, so freq_trimmed failed there (clock bench). The spans left some room: +28.7% at slow_cold,
+   where f saturates at high current, and -30.1% at fast_hot. Fix: B = 220 cuts the step by (190 + code) over
+   (220 + code), and an input diode of 298 units sets code 64 at 0.95 of I_COMP, so every corner trims nearer the
+   middle of the range, where the step is smaller still. The plan's bound of B at most 194 assumed f proportional
+   to I_TAIL and no longer applies. The trimmed frequencies are now 12.004 MHz (code 69) at tt, 11.997 MHz
+   (code 52) at slow_cold and 12.022 MHz (code 44) at fast_hot, and the narrowest span is -26.4% at fast_hot.
+   The current at each corner's trim point, and so its drift, stays as it was. The interpolated code still misses
+   the bracket by a few codes, and the search steps on, for up to four more codes.
 
 Transient stopped at 125 C without the pairs
-   The run of the whole macro with the pair outputs taken out of the sum stopped at 4.78 us of its 125 C point
-   with 'timestep too small', the npn of the generator named as the trouble (make compensation). The clock
-   bench's own 125 C points ran at all three corners, so the product's rows are not affected. Not fixed yet.
+   With B = 190 the run of the whole macro with the pair outputs taken out of the sum stopped at 4.78 us of its
+   125 C point with 'timestep too small', the npn of the generator named as the trouble (make compensation). The
+   same run with B = 220, at a lower tail current, completed every point. The cause was not found, and the clock
+   bench's own points ran at all three corners in both cases.

@@ -29,7 +29,9 @@ First review
    * - R2
      - One LSB of 0.38% leaves code 127 at 23.94% above code 64, so trim_span_high fails.
      - high
-     - B = 190 (one LSB of 0.394%), code 64 designed near 12.28 MHz.
+     - B at most 194, code 64 designed near 12.28 MHz. Built with B = 220 and code 64 at 0.95 of I_COMP, because
+       the ring's frequency goes as I_TAIL to the power 1.1 to 2.3 and the steps in f were larger than planned
+       (design notes, Trim steps larger than planned).
      - The clock bench prints f at codes 0, 64 and 127 and the code found, at every corner.
    * - R3
      - A one-sided search can return the farther code, 0.48% off at fast_hot.

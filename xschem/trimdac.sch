@@ -4,24 +4,24 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MIN l=4u w=0.5u ng=1 m=254 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MIN l=4u w=0.5u ng=1 m=298 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 130 0 0 {name=l1 sig_type=std_logic lab=icomp_s}
 C {lab_pin.sym} 80 100 0 1 {name=l2 sig_type=std_logic lab=ICOMP}
 C {lab_pin.sym} 120 70 0 0 {name=l3 sig_type=std_logic lab=VDD12}
 C {lab_pin.sym} 120 100 0 0 {name=l4 sig_type=std_logic lab=VDD12}
-T {input diode: 254 units, sets the 190 + code over 254 ratio} 60 145 0 0 0.2 0.2 {}
+T {input diode: 298 units, code 64 at 0.95 of i_comp} 60 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 100 0 0 {name=MINSW l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 130 0 0 {name=l5 sig_type=std_logic lab=ICOMP}
 C {lab_pin.sym} 340 100 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 70 0 0 {name=l7 sig_type=std_logic lab=icomp_s}
 C {lab_pin.sym} 380 100 0 0 {name=l8 sig_type=std_logic lab=VDD12}
 T {always-on copy of the bit switches, equal drain voltage} 320 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 100 0 0 {name=MBASE l=4u w=0.5u ng=1 m=190 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 100 0 0 {name=MBASE l=4u w=0.5u ng=1 m=220 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 130 0 0 {name=l9 sig_type=std_logic lab=base_s}
 C {lab_pin.sym} 600 100 0 1 {name=l10 sig_type=std_logic lab=ICOMP}
 C {lab_pin.sym} 640 70 0 0 {name=l11 sig_type=std_logic lab=VDD12}
 C {lab_pin.sym} 640 100 0 0 {name=l12 sig_type=std_logic lab=VDD12}
-T {base: 190 units, B = 190} 580 145 0 0 0.2 0.2 {}
+T {base: 220 units, B = 220 for 0.6% steps} 580 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 100 0 0 {name=MBASESW l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 130 0 0 {name=l13 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 860 100 0 1 {name=l14 sig_type=std_logic lab=VSS}

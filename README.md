@@ -32,9 +32,9 @@ is drawn yet). Unless a row says otherwise it comes from the signoff run that CI
 
 | Figure | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Frequency after trim at 27 C, 3.3 V | 11.964 to 12.036 MHz | 12.007 (code 57) | 12.040 (code 43) | 11.978 (code 35) | met at tt and fast_hot, open at slow_cold |
-| Drift over -40 to 125 C after trim | 1.0% at tt, 1.5% at every corner | 0.50% | 18.06% | 10.23% | met at tt, open at the corners |
-| Trim span, code 0 and code 127 against code 64 | -24% and +24% | -37.8%, +41.9% | -42.8%, +28.7% | -30.1%, +37.8% | met |
+| Frequency after trim at 27 C, 3.3 V | 11.964 to 12.036 MHz | 12.004 (code 69) | 11.997 (code 52) | 12.022 (code 44) | met |
+| Drift over -40 to 125 C after trim | 1.0% at tt, 1.5% at every corner | 0.47% | 18.04% | 10.11% | met at tt, open at the corners |
+| Trim span, code 0 and code 127 against code 64 | -24% and +24% | -33.5%, +40.2% | -40.6%, +28.2% | -26.4%, +33.3% | met |
 | Frequency change over VDDH 3.0 to 3.6 V, code 64 | 0.2% | 0.005% | 0.004% | 0.0007% | met |
 | Duty cycle over the drift sweep | 47 to 53% | 49.97 to 49.99% | 49.95 to 49.98% | 50.01 to 50.04% | met |
 | Current from VDDH, 27 C, trimmed | 1.0 mA | 0.350 mA | | | met |
@@ -45,12 +45,12 @@ is drawn yet). Unless a row says otherwise it comes from the signoff run that CI
 | Highest VDD12 at power-up, whole macro | 1.32 V | | | 1.297 V at worst | met |
 | Model against transistors | 0.3% | | | | open, the model is not built |
 
-The pair currents do real work. At tt, with the pairs in the sum, the trimmed clock stays within +0.50% and
+The pair currents do real work. At tt, with the pairs in the sum, the trimmed clock stays within +0.47% and
 -0.39% of its 27 C frequency from -40 to 125 C. With the three pair outputs taken out of the sum (bench
-uncompensated, run by make compensation and kept in runs/compensation_tt.txt) the trim clamps at code 127 and the
-clock moves from +1.62% at -15 C to -3.24% at 100 C. That run stopped at its 125 C point with 'timestep too small'
-at 4.78 us, where the windows measured before the stop read -3.68%. The ring alone at a fixed tail current moves
-+4.3 to -6.0% at tt (runs/ring_temperature.txt).
+uncompensated, run by make compensation and kept in runs/compensation_tt.txt) the generator gives I_0's share
+alone, the trim clamps at code 127 (9.07 MHz), and the clock moves from +0.32% at 5 C to -1.33% at 100 C, with a
+bend at the cold end (-0.69% at -40 C). The ring alone at a fixed tail current moves +4.3 to -6.0% at tt
+(runs/ring_temperature.txt).
 
 Open items, with their reasons, are listed in signoff/pending.
 
