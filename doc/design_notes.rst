@@ -34,10 +34,11 @@ Compensation generator
 
 Ratioed mirror 60% high
    An NMOS mirror ratioed by width (4 um into 16 um) in weak inversion came out 60% high, and the error moved
-   with temperature. Fix: every ratioed mirror is built from unit devices.
+   with temperature (a DC sweep of the generator alone, outside the configuration). Fix: every ratioed mirror is built from unit devices.
 
 Offset sweep lost samples
-   Sweeping temperature upward from -60 C, the operating point failed in 8 of 30 mismatch samples. Fix: the
+   Sweeping temperature upward from -60 C, the operating point failed in 8 of 30 mismatch samples (offset
+   bench). Fix: the
    offset bench sweeps downward from 150 C, where the first operating point is easy.
 
 Wire loads shorted into the ladder
@@ -66,7 +67,7 @@ Ring and replica bias
 ---------------------
 
 The ring latched
-   Cause: every stage was wired non-inverting. Fix: the inputs of the first stage are crossed.
+   Cause: every stage was wired non-inverting (ring_temperature). Fix: the inputs of the first stage are crossed.
 
 Gain margin of 8.7 dB at slow_cold, code 127
    Cause: the replica loop's gain is highest where the diode half carries the least current, and the nulling
@@ -74,11 +75,12 @@ Gain margin of 8.7 dB at slow_cold, code 127
    tail cut to I_REF/20. The gain margin is now at least 21 dB (bias_loop, three corners).
 
 Working point at its limits at slow_cold
-   The diode share was 0.151 and the OTA tail headroom 0.154 V. Fix: the diode PMOS widened from 3.2 to 3.4 um
+   The diode share was 0.151 and the OTA tail headroom 0.154 V (bias_loop). Fix: the diode PMOS widened from 3.2 to 3.4 um
    and the OTA input pair changed from 10/2 um to 20/1 um.
 
 Replica offset of about -2 mV
-   Cause: the second stage's current density did not match the mirror's after the tail change. Fix: the
+   Seen in bias_loop's replica_low_mv. Cause: the second stage's current density did not match the mirror's
+   after the tail change. Fix: the
    second-stage device widened to 14.6 um.
 
 Random copy error of VBP near 6 mV

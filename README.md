@@ -28,20 +28,20 @@ A 7-bit static trim scales that current for a one-point trim at 27 C and 3.3 V.
 
 Every figure below comes from the transistor schematics of all six blocks, with estimated wire loads (no block
 is drawn yet). Unless a row says otherwise it comes from the signoff run that CI made on a clean clone on
-2026-12-23, whose table is kept in runs/signoff_table.md.
+2026-12-23 (10 min 51 s on 8 cores), whose table is kept in runs/signoff_table.md.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | Frequency after trim at 27 C, 3.3 V | 11.964 to 12.036 MHz | 12.004 (code 69) | 11.997 (code 52) | 12.022 (code 44) | met |
 | Drift over -40 to 125 C after trim | 1.0% at tt, 1.5% at every corner | 0.47% | 18.04% | 10.11% | met at tt, open at the corners |
 | Trim span, code 0 and code 127 against code 64 | -24% and +24% | -33.5%, +40.2% | -40.6%, +28.2% | -26.4%, +33.3% | met |
-| Frequency change over VDDH 3.0 to 3.6 V, code 64 | 0.2% | 0.005% | 0.004% | 0.0007% | met |
+| Frequency change over VDDH 3.0 to 3.6 V, code 64 | 0.2% | 0.0053% | 0.0054% | 0.001% | met |
 | Duty cycle over the drift sweep | 47 to 53% | 49.97 to 49.99% | 49.95 to 49.98% | 50.01 to 50.04% | met |
 | Current from VDDH, 27 C, trimmed | 1.0 mA | 0.350 mA | | | met |
 | Compensation-pair offset sigma, 30 samples | 2.0 mV | 0.96, 1.44, 1.02 mV | | | met |
-| Loop phase margin, ldo, replica bias, reference | 45 degrees | | | | met, least 53.5 at fast_hot (ldo) |
+| Loop phase margin, ldo, replica bias, reference | 45 degrees | | | | met, least 53.5 degrees at fast_hot (ldo) |
 | Loop gain margin, ldo, replica bias, reference | 10 dB | | | | met, least 16.6 dB at fast_hot (ldo) |
-| Start-up, VDDH at 90% to CLK within 1% | 20 us | 1.61 us | 2.35 us | 1.01 us | met |
+| Start-up, VDDH at 90% to CLK within 1% | 20 us | 1.62 us | 2.39 us | 1.13 us | met |
 | Highest VDD12 at power-up, whole macro | 1.32 V | | | 1.297 V at worst | met |
 | Model against transistors | 0.3% | | | | open, the model is not built |
 
