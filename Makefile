@@ -1,4 +1,4 @@
-CELLS := ldo tcgen trimdac rbias ring d2s
+CELLS := caltide_ldo caltide_tcgen caltide_trimdac caltide_rbias caltide_ring caltide_d2s
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3

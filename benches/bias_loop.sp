@@ -3,7 +3,7 @@
 vddh vddh 0 {vdd}
 vbandgap bandgap 0 {vbg}
 rbandgap bandgap vbg 10k
-xldo vddh vbg vdd12 vdd12 0 ldo
+xldo vddh vbg vdd12 vdd12 0 caltide_ldo
 
 * v_low tap stand-in, half the rail like the ladder tap
 rlow_top vdd12 vlow 100k
@@ -11,7 +11,7 @@ rlow_bottom vlow 0 100k
 
 * i_comp of 27 uA drawn from the trim dac input diode
 icomp icomp 0 27u
-xtrim vdd12 0 icomp vbn t0 t1 t2 t3 t4 t5 t6 trimdac
+xtrim vdd12 0 icomp vbn t0 t1 t2 t3 t4 t5 t6 caltide_trimdac
 vcode code 0 0
 rt0 code t0 1k
 rt1 code t1 1k
@@ -21,9 +21,9 @@ rt4 code t4 1k
 rt5 code t5 1k
 rt6 code t6 1k
 
-xbias vdd12 0 vbn vlow vbp otaout sinkgate rbias
-xring vdd12 0 vbn vbp outp outn ring
-xd2s vdd12 0 outp outn clk d2s
+xbias vdd12 0 vbn vlow vbp otaout sinkgate caltide_rbias
+xring vdd12 0 vbn vbp outp outn caltide_ring
+xd2s vdd12 0 outp outn clk caltide_d2s
 cclk clk 0 100f
 
 * middlebrook double injection at the break, one source at a time

@@ -5,7 +5,7 @@ vref vref 0 {vbg}
 rref vref vbg 10k
 
 * 20 uA load
-xlight vddh vbg out_light sense_light 0 ldo
+xlight vddh vbg out_light sense_light 0 caltide_ldo
 lbreak_light out_light sense_light 1k
 cinject_light sense_light inject_light 1
 vinject_light inject_light 0 dc 0 ac 1
@@ -13,7 +13,7 @@ rload_light out_light 0 60k
 cload_light out_light 0 10p
 
 * 1 mA load
-xheavy vddh vbg out_heavy sense_heavy 0 ldo
+xheavy vddh vbg out_heavy sense_heavy 0 caltide_ldo
 lbreak_heavy out_heavy sense_heavy 1k
 cinject_heavy sense_heavy inject_heavy 1
 vinject_heavy inject_heavy 0 dc 0 ac 1

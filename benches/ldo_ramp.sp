@@ -4,21 +4,21 @@
 vddh_fixed vddh_fixed 0 pwl(0 0 5u {vdd})
 vref_fixed vref_fixed 0 {vbg}
 rref_fixed vref_fixed vbg_fixed 10k
-xfixed vddh_fixed vbg_fixed out_fixed out_fixed 0 ldo
+xfixed vddh_fixed vbg_fixed out_fixed out_fixed 0 caltide_ldo
 rload_fixed out_fixed 0 2.4k
 
 * 5 us ramp, reference following VDDH
 vddh_follow vddh_follow 0 pwl(0 0 5u {vdd})
 bref_follow vref_follow 0 v=min(v(vddh_follow), {vbg})
 rref_follow vref_follow vbg_follow 10k
-xfollow vddh_follow vbg_follow out_follow out_follow 0 ldo
+xfollow vddh_follow vbg_follow out_follow out_follow 0 caltide_ldo
 rload_follow out_follow 0 2.4k
 
 * 1 ms ramp, reference following VDDH
 vddh_slow vddh_slow 0 pwl(0 0 1m {vdd})
 bref_slow vref_slow 0 v=min(v(vddh_slow), {vbg})
 rref_slow vref_slow vbg_slow 10k
-xslow vddh_slow vbg_slow out_slow out_slow 0 ldo
+xslow vddh_slow vbg_slow out_slow out_slow 0 caltide_ldo
 rload_slow out_slow 0 2.4k
 
 .control

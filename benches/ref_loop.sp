@@ -3,10 +3,10 @@
 vddh vddh 0 {vdd}
 vref vref 0 {vbg}
 rref vref vbg 10k
-xldo vddh vbg vdd12 vdd12 0 ldo
+xldo vddh vbg vdd12 vdd12 0 caltide_ldo
 
-xgen vdd12 0 icomp vlow refout refgate tcgen
-xdac vdd12 0 icomp iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trimdac
+xgen vdd12 0 icomp vlow refout refgate caltide_tcgen
+xdac vdd12 0 icomp iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 caltide_trimdac
 xvbn iref iref 0 0 sg13_lv_nmos w=24u l=3u ng=4 m=1
 
 * code 64

@@ -3,16 +3,16 @@
 vddh vddh 0 {vdd}
 vbandgap bandgap 0 {vbg}
 rbandgap bandgap vbg 10k
-xldo vddh vbg vdd12 vdd12 0 ldo
+xldo vddh vbg vdd12 vdd12 0 caltide_ldo
 
 * v_low tap stand-in, half the rail like the ladder tap
 rlow_top vdd12 vlow 100k
 rlow_bottom vlow 0 100k
 
 iref vdd12 vbn 27u
-xbias vdd12 0 vbn vlow vbp otaout otaout rbias
-xring vdd12 0 vbn vbp outp outn ring
-xd2s vdd12 0 outp outn clk d2s
+xbias vdd12 0 vbn vlow vbp otaout otaout caltide_rbias
+xring vdd12 0 vbn vbp outp outn caltide_ring
+xd2s vdd12 0 outp outn clk caltide_d2s
 cclk clk 0 100f
 
 * one kick, the bias starts from its operating point

@@ -60,10 +60,10 @@ PAIR_OUTPUTS = re.compile(r"(?m)^XMS[123] ICOMP .*\n")
 def without_pairs(netlist, folder):
     """A copy of the netlist whose generator sums I_0's share alone, for the run that shows what the pairs do."""
     text = pathlib.Path(netlist).read_text()
-    start, end = text.index(".subckt tcgen "), text.index(".ends", text.index(".subckt tcgen "))
+    start, end = text.index(".subckt caltide_tcgen "), text.index(".ends", text.index(".subckt caltide_tcgen "))
     generator, count = PAIR_OUTPUTS.subn("", text[start:end])
     if count != 3:
-        raise measure.MeasureError(f"found {count} of the three pair outputs XMS1 to XMS3 in tcgen")
+        raise measure.MeasureError(f"found {count} of the three pair outputs XMS1 to XMS3 in caltide_tcgen")
     path = folder / "cells_without_pairs.spice"
     path.write_text(text[:start] + generator + text[end:])
     return str(path)

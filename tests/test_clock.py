@@ -6,13 +6,13 @@ from caltide import clock, measure
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
-GENERATOR = """.subckt tcgen VDD12 VSS ICOMP VLOW REFOUT REFGATE
+GENERATOR = """.subckt caltide_tcgen VDD12 VSS ICOMP VLOW REFOUT REFGATE
 XMS1 ICOMP da1 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=10
 XMS2 ICOMP da2 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=7
 XMS3 ICOMP db3 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=14
 XMS0 ICOMP nsum VSS VSS sg13_lv_nmos w=2u l=5u ng=1 m=12
 .ends
-.subckt ring VDD12 VSS VBN VBP OUTP OUTN
+.subckt caltide_ring VDD12 VSS VBN VBP OUTP OUTN
 XMS1 ICOMP n1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 .ends
 """
