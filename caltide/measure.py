@@ -6,6 +6,7 @@ import sys
 
 WINDOW_PERIODS = 8
 AGREEMENT = 2e-4
+PERIOD_SPREAD = 0.01
 
 
 class MeasureError(Exception):
@@ -18,7 +19,7 @@ class Clock:
     duty: float
     start: float
     stop: float
-    windows: int
+    settled: float
 
 
 def run_bench(name, main):
@@ -69,24 +70,32 @@ def crossings(times, values, threshold):
 
 
 def settled_clock(times, values, threshold, skip=0.0):
-    """The clock once two successive windows of eight periods agree within 0.02%.
+    """The clock at the end of its record.
 
-    Windows start at a rising edge and do not overlap. The frequency is that of the later window, and the duty
-    cycle is the mean over its periods. A clock that never settles before the waveform ends is an error.
+    Windows of eight periods are laid back from the last rising edge. The last two must agree within 0.02%, and
+    from the first pair of successive windows that agree, every period must lie within 1% of the last two windows'
+    mean, so that a runt pulse, a missing edge or a drift after an early agreement fails. The frequency is that of
+    the last window, and the duty cycle is the mean over its periods.
     """
     rising, falling = crossings(times, values, threshold)
     rising = [moment for moment in rising if moment >= skip]
-    starts = rising[::WINDOW_PERIODS]
-    if len(starts) < 3:
+    count = (len(rising) - 1) // WINDOW_PERIODS
+    if count < 2:
         raise MeasureError(f"only {len(rising)} rising edges after {skip:g} s, where {2 * WINDOW_PERIODS + 1} are needed")
-    previous = None
-    for count, (start, stop) in enumerate(zip(starts, starts[1:]), 1):
-        frequency = WINDOW_PERIODS / (stop - start)
-        if previous is not None and abs(frequency / previous - 1) <= AGREEMENT:
-            return Clock(frequency, duty(rising, falling, start, stop), start, stop, count)
-        previous = frequency
-    raise MeasureError(f"no two successive windows of {WINDOW_PERIODS} periods agree within {AGREEMENT:.2%} "
-                       f"in {len(rising) - 1} periods")
+    bounds = rising[len(rising) - 1 - count * WINDOW_PERIODS::WINDOW_PERIODS]
+    frequencies = [WINDOW_PERIODS / (stop - start) for start, stop in zip(bounds, bounds[1:])]
+    if abs(frequencies[-1] / frequencies[-2] - 1) > AGREEMENT:
+        raise MeasureError(f"the last two windows of {WINDOW_PERIODS} periods differ by "
+                           f"{abs(frequencies[-1] / frequencies[-2] - 1):.4%}, more than {AGREEMENT:.2%}")
+
+    first = next(index for index in range(1, count) if abs(frequencies[index] / frequencies[index - 1] - 1) <= AGREEMENT)
+    settled = bounds[first - 1]
+    mean = (bounds[-1] - bounds[-3]) / (2 * WINDOW_PERIODS)
+    edges = [moment for moment in rising if moment >= settled]
+    for begin, end in zip(edges, edges[1:]):
+        if abs((end - begin) / mean - 1) > PERIOD_SPREAD:
+            raise MeasureError(f"the period from {begin:g} s is {(end - begin) / mean - 1:+.2%} off the settled mean")
+    return Clock(frequencies[-1], duty(rising, falling, bounds[-2], bounds[-1]), bounds[-2], bounds[-1], settled)
 
 
 def duty(rising, falling, start, stop):

@@ -21,21 +21,34 @@ def test_duty_above_half_and_threshold_from_supply():
     assert clock.duty == pytest.approx(0.60, abs=1e-4)
 
 
-def test_settling_clock_waits_for_two_agreeing_windows():
+def test_settling_clock_is_taken_at_the_end_of_its_record():
     periods = [PERIOD * (1 + 0.01 * math.exp(-n / 6)) for n in range(80)]
-    windows = [8 / sum(periods[start:start + 8]) for start in range(0, 72, 8)]
-    later = next(index for index in range(1, len(windows)) if abs(windows[index] / windows[index - 1] - 1) <= 2e-4)
+    edges = [sum(periods[:n]) + 0.5e-9 for n in range(80)]
+    bounds = edges[len(edges) - 1 - 72::8]
+    windows = [8 / (stop - start) for start, stop in zip(bounds, bounds[1:])]
+    first = next(index for index in range(1, len(windows)) if abs(windows[index] / windows[index - 1] - 1) <= 2e-4)
 
     clock = measure.clock_of_file(CASES / "clock_settling.txt")
-    assert later > 1
-    assert clock.windows == later + 1
-    assert clock.frequency == pytest.approx(windows[later], rel=1e-7)
-    assert clock.start == pytest.approx(sum(periods[:8 * later]) + 0.5e-9, rel=1e-9)
+    assert first > 1
+    assert clock.settled == pytest.approx(bounds[first - 1], rel=1e-9)
+    assert clock.frequency == pytest.approx(windows[-1], rel=1e-7)
+    assert (clock.start, clock.stop) == (pytest.approx(bounds[-2], rel=1e-9), pytest.approx(bounds[-1], rel=1e-9))
 
 
 def test_clock_that_never_settles_fails():
-    with pytest.raises(measure.MeasureError, match="agree"):
+    with pytest.raises(measure.MeasureError, match="last two windows"):
         measure.clock_of_file(CASES / "clock_drifting.txt")
+
+
+def test_drift_after_an_early_agreement_fails():
+    with pytest.raises(measure.MeasureError, match="last two windows"):
+        measure.clock_of_file(CASES / "clock_agrees_then_drifts.txt")
+
+
+@pytest.mark.parametrize("name", ["clock_runt_late.txt", "clock_missing_edge.txt"])
+def test_runt_or_missing_edge_after_the_windows_agree_fails(name):
+    with pytest.raises(measure.MeasureError, match="off the settled mean"):
+        measure.clock_of_file(CASES / name)
 
 
 def test_truncated_waveform_fails():

@@ -1,3 +1,4 @@
+import math
 import pathlib
 
 import pytest
@@ -64,3 +65,23 @@ def test_falling_curve_fails():
     curve = {code: 20e6 - 1e4 * code for code in range(128)}
     with pytest.raises(measure.MeasureError, match="rise"):
         trim.search(Counting(curve), 12e6)
+
+
+BENT = {
+    "rising_power": {code: 7.0e6 * ((182 + code) / 182) ** 2.3 for code in range(128)},
+    "falling_power": {code: 7.0e6 * ((182 + code) / 182) ** 0.4 * (1 + 0.9 * code / 127) for code in range(128)},
+    "bent_upward": {code: 9.0e6 * math.exp(code / 40) for code in range(128)},
+    "bent_downward": {code: 6.0e6 + 9.0e6 * math.sqrt(code / 127) + 1e4 * code for code in range(128)},
+    "step_at_64": {code: 9.0e6 + 5e4 * code + (4e5 if code >= 64 else 0) for code in range(128)},
+}
+
+
+@pytest.mark.parametrize("name", sorted(BENT))
+def test_bent_curves_are_bracketed_within_six_more_runs(name):
+    curve = BENT[name]
+    assert curve[0] < 12e6 < curve[127]
+    runs = Counting(curve)
+    found = trim.search(runs, 12e6)
+    assert found.code == nearest(curve, 12e6)
+    assert len(set(runs.asked)) <= 3 + trim.EXTRA_RUNS
+

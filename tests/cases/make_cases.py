@@ -55,6 +55,16 @@ def main():
     write_wrdata("clock_settling.txt", clock_rows([period * (1 + 0.01 * math.exp(-n / 6)) for n in range(80)], 0.5))
     # period drifts 0.01% every period and never settles
     write_wrdata("clock_drifting.txt", clock_rows([period * (1 + 1e-4 * n) for n in range(60)], 0.5))
+    # steady for 40 periods, then 0.004% longer every period
+    write_wrdata("clock_agrees_then_drifts.txt",
+                 clock_rows([period] * 40 + [period * (1 + 4e-5 * n) for n in range(1, 41)], 0.5))
+    # a runt, one extra pulse 5 ns wide, in period 30 of 64, after the windows have agreed
+    runt = clock_rows([period] * 64, 0.5)
+    moment = 30.75 * period
+    runt += [(moment, 0.0, 1.2), (moment + EDGE, 1.2, 1.2), (moment + 5e-9, 1.2, 1.2), (moment + 5e-9 + EDGE, 0.0, 1.2)]
+    write_wrdata("clock_runt_late.txt", sorted(runt))
+    # period 30 of 64 twice as long, as if an edge were lost
+    write_wrdata("clock_missing_edge.txt", clock_rows([period] * 30 + [2 * period] + [period] * 33, 0.5))
     write_point("point_12mhz.txt", clock_rows([period] * 40, 0.5))
     write_wrdata("clock_truncated.txt", clock_rows([period] * 12, 0.5))
     write_wrdata("clock_garbled.txt", clock_rows([period] * 40, 0.5), garble=70)
