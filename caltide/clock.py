@@ -16,11 +16,11 @@ TARGET = 12e6
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 3.3
 TEMPERATURES = (-40.0, -15.0, 5.0, 27.0, 50.0, 75.0, 100.0, 125.0)
-WORKERS = 4
+WORKERS = max(1, min(4, len(os.sched_getaffinity(0)) // 2))
 SETTLE = 1.0e-6
 STOP = 6.0e-6
 STEP_LIMIT = 1.0e-9
-FAILED = re.compile(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted")
+FAILED = measure.FAILED
 
 
 def deck(root, header, netlist, code, temperature, supply, vbg):
@@ -121,7 +121,14 @@ def main(arguments):
     _, current = bench.point(found.code, TRIM_TEMPERATURE, TRIM_SUPPLY)
     print(f"iddh_ma = {current * 1e3:.5f}")
 
-    results = bench.points([(found.code, temperature, bench.supply) for temperature in TEMPERATURES])
+    neighbours = [code for code in (found.code - 1, found.code + 1) if trim.LOWEST <= code <= trim.HIGHEST]
+    keys = [(code, TRIM_TEMPERATURE, TRIM_SUPPLY) for code in neighbours]
+    keys += [(found.code, temperature, bench.supply) for temperature in TEMPERATURES]
+    results = bench.points(keys)
+    for code, (clock, _) in zip(neighbours, results):
+        side = "down" if code < found.code else "up"
+        print(f"step_{side}_pct = {abs(clock.frequency / found.frequency - 1) * 100:.4f}")
+    results = results[len(neighbours):]
     curve, worst = measure.deviation([(temperature, clock.frequency) for temperature, (clock, _) in zip(TEMPERATURES, results)],
                                      found.frequency)
     for (temperature, value), (clock, _) in zip(curve, results):

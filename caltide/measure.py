@@ -2,11 +2,14 @@
 
 import dataclasses
 import math
+import pathlib
+import re
 import sys
 
 WINDOW_PERIODS = 8
 AGREEMENT = 2e-4
 PERIOD_SPREAD = 0.01
+FAILED = re.compile(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted")
 
 
 class MeasureError(Exception):
@@ -29,6 +32,14 @@ def run_bench(name, main):
     except MeasureError as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def check_log(path):
+    """An aborted ngspice run leaves its waveform files behind, so its log is read too."""
+    text = pathlib.Path(path).read_text(errors="replace")
+    found = FAILED.search(text)
+    if found:
+        raise MeasureError(f"{path}: ngspice stopped: {found[0].strip()}")
 
 
 def read_columns(path, columns):

@@ -9,6 +9,7 @@ RAMP = 5e-6
 
 
 def main(folder):
+    measure.check_log(folder / "run.log")
     rows = measure.read_columns(folder / "startup.txt", 3)
     times = [row[0] for row in rows]
     supply = [row[3] for row in rows]

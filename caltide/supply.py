@@ -10,6 +10,7 @@ SETTLE = 1.0e-6
 
 
 def main(folder):
+    measure.check_log(folder / "run.log")
     frequencies = {}
     for supply in SUPPLIES:
         clock = measure.clock_of_file(folder / f"supply_{supply}.txt", SETTLE)

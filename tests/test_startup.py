@@ -10,8 +10,9 @@ CASES = pathlib.Path(__file__).parent / "cases"
 PERIOD = 1 / 12e6
 
 
-def run(tmp_path, name, capsys):
+def run(tmp_path, name, capsys, log="Circuit: caltide start-up\n"):
     (tmp_path / "startup.txt").symlink_to(CASES / name)
+    (tmp_path / "run.log").write_text(log)
     startup.main(tmp_path)
     return dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
 
@@ -36,3 +37,8 @@ def test_startup_needs_enough_periods():
     values = [1.2 * (n % 2) for n in range(20)]
     with pytest.raises(measure.MeasureError, match="periods"):
         measure.startup_time(times, values, 0.6, 0.0)
+
+
+def test_aborted_transient_fails(tmp_path, capsys):
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        run(tmp_path, "startup_settling.txt", capsys, log="Error: simulation(s) aborted\n")
