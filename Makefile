@@ -1,11 +1,14 @@
 CELLS := caltide_ldo caltide_tcgen caltide_trimdac caltide_rbias caltide_ring caltide_d2s
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test unit signoff clock pending record compensation ring-temperature clean
+.PHONY: all netlists test unit signoff clock pending record compensation ring-law crossings clean
 
 all: netlists
 
@@ -56,11 +59,20 @@ runs/compensation_tt.txt: build/compensation.clock.txt build/compensation.uncomp
 	  $(PYTHON) -m caltide.summary build/signoff/compensation.clock/spec/clock/tt \
 	    build/signoff/compensation.uncompensated/spec/uncompensated/tt; } | sed 's#$(CURDIR)/##g' > $@
 
-ring-temperature: netlists
-	{ echo "Written by make ring-temperature: signoff sim of the bench ring_temperature at each corner."; \
+ring-law: netlists
+	{ echo "Written by make ring-law: signoff sim of the bench ring_law at each corner."; \
 	  for corner in tt slow_cold fast_hot; do \
-	    signoff sim signoff/caltide.toml ring_temperature --corner $$corner --out build/signoff/ring_temperature.$$corner; \
-	  done; } > runs/ring_temperature_sim.txt 2>&1
+	    signoff sim signoff/caltide.toml ring_law --corner $$corner --out build/signoff/ring_law.$$corner; \
+	  done; } > runs/ring_law.txt 2>&1
+
+# the crossings of transistors against passives, from a configuration that CI does not run
+crossings: netlists
+	{ echo "Written by make crossings: signoff sim of each bench of crossings/caltide_crossings.toml at each crossing."; \
+	  for corner in ss_bcs ff_wcs ff_hot_low; do \
+	    for bench in ldo_loop trimdac ref_release bias_loop ring_law clock; do \
+	      signoff sim crossings/caltide_crossings.toml $$bench --corner $$corner --out build/signoff/crossings.$$bench.$$corner; \
+	    done; \
+	  done; } > runs/crossings.txt 2>&1
 
 clean:
 	rm -rf build

@@ -5,12 +5,9 @@ vbandgap bandgap 0 {vbg}
 rbandgap bandgap vbg 10k
 xldo vddh vbg vdd12 vdd12 0 caltide_ldo
 
-* v_low tap stand-in, half the rail like the ladder tap
-rlow_top vdd12 vlow 100k
-rlow_bottom vlow 0 100k
-
-* i_comp of 27 uA drawn from the trim dac input diode
-icomp icomp 0 27u
+* i_comp drawn from the trim dac input diode; code 0 on 34 uA and code 127 on 52 uA give a tail of
+* about 25 and 65 uA, the ends that the macro can meet
+icomp icomp 0 34u
 xtrim vdd12 0 icomp vbn t0 t1 t2 t3 t4 t5 t6 caltide_trimdac
 vcode code 0 0
 rt0 code t0 1k
@@ -21,7 +18,7 @@ rt4 code t4 1k
 rt5 code t5 1k
 rt6 code t6 1k
 
-xbias vdd12 0 vbn vlow vbp otaout sinkgate caltide_rbias
+xbias vdd12 0 vbn vbp otaout sinkgate caltide_rbias
 xring vdd12 0 vbn vbp outp outn caltide_ring
 xd2s vdd12 0 outp outn clk caltide_d2s
 cclk clk 0 100f
@@ -32,17 +29,20 @@ iinject 0 sinkgate dc 0 ac 0
 
 .control
 set num_threads=1
-foreach level 0 1.2
-  alter vcode dc=$level
+
+* loop gain at the corner's temperature
+foreach code 0 127
+  if $code = 0
+    alter icomp dc=34u
+    alter vcode dc=0
+  else
+    alter icomp dc=52u
+    alter vcode dc=1.2
+  end
   op
   let iref_ua = 1e6 * @n.xbias.xmref.nsg13_lv_nmos[ids]
-  let vbp_v = v(vbp)
-  let diode_share = @n.xbias.xmrd.nsg13_lv_pmos[ids] / @n.xbias.xmrt.nsg13_lv_nmos[ids]
-  let replica_low_mv = 1000 * (v(xbias.rep) - v(vlow))
-  let vbp_copy_mv = 1000 * (v(vbp) - v(xbias.repgate))
-  let ring_tail_headroom_v = @n.xring.xmt1.nsg13_lv_nmos[vds] - @n.xring.xmt1.nsg13_lv_nmos[vdss]
-  let ota_tail_headroom_v = @n.xbias.xmo5.nsg13_lv_nmos[vds] - @n.xbias.xmo5.nsg13_lv_nmos[vdss]
-  print iref_ua vbp_v diode_share replica_low_mv vbp_copy_mv ring_tail_headroom_v ota_tail_headroom_v
+  echo "code = $code"
+  print iref_ua
 
   alter vinject acmag=1
   alter iinject acmag=0
@@ -65,19 +65,33 @@ foreach level 0 1.2
   let pm_deg = 180 + unity_phase
   let gm_db = -invert_db
   print pm_deg gm_db unity_hz invert_hz loop_dc_db
+  alter iinject acmag=0
   destroy all
 end
 
-* working point at both ends of the temperature range, diagnostics only
-foreach celsius -40 27 125
+* working point at both ends of the temperature range
+foreach celsius -40 125
   option temp=$celsius
-  foreach level 0 1.2
-    alter vcode dc=$level
+  foreach code 0 127
+    if $code = 0
+      alter icomp dc=34u
+      alter vcode dc=0
+    else
+      alter icomp dc=52u
+      alter vcode dc=1.2
+    end
     op
+    let iref_ua = 1e6 * @n.xbias.xmref.nsg13_lv_nmos[ids]
     let vbp_v = v(vbp)
+    let swing_v = v(vdd12) - v(vbp)
     let diode_share = @n.xbias.xmrd.nsg13_lv_pmos[ids] / @n.xbias.xmrt.nsg13_lv_nmos[ids]
-    echo "temp_c = $celsius"
-    print vbp_v diode_share
+    let replica_low_mv = 1000 * (v(xbias.rep) - v(vbp))
+    let vbp_copy_mv = 1000 * (v(vbp) - v(xbias.repgate))
+    let ring_tail_headroom_v = @n.xring.xmt1.nsg13_lv_nmos[vds] - @n.xring.xmt1.nsg13_lv_nmos[vdss]
+    let replica_tail_headroom_v = @n.xbias.xmrt.nsg13_lv_nmos[vds] - @n.xbias.xmrt.nsg13_lv_nmos[vdss]
+    let ota_tail_headroom_v = abs(@n.xbias.xmo5.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmo5.nsg13_lv_pmos[vdss])
+    echo "temp_c = $celsius code = $code"
+    print iref_ua vbp_v swing_v diode_share replica_low_mv vbp_copy_mv ring_tail_headroom_v replica_tail_headroom_v ota_tail_headroom_v
     destroy all
   end
 end

@@ -31,7 +31,7 @@ cbuffered clock_buffered 0 5f
 save v(clk) v(vdd12)
 foreach supply 3.0 3.3 3.6
   alter vddh dc = $supply
-  tran 0.2n 6u 0 1n
+  tran 0.2n 4u 0 1n
   wrdata supply_{$supply}.txt v(clk) v(vdd12)
 end
 .endc

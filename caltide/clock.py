@@ -18,7 +18,7 @@ TRIM_SUPPLY = 3.3
 TEMPERATURES = (-40.0, -15.0, 5.0, 27.0, 50.0, 75.0, 100.0, 125.0)
 WORKERS = max(1, min(4, len(os.sched_getaffinity(0)) // 2))
 SETTLE = 1.0e-6
-STOP = 6.0e-6
+STOP = 4.0e-6
 STEP_LIMIT = 1.0e-9
 FAILED = measure.FAILED
 
@@ -54,16 +54,17 @@ def supply_current(path, start, stop):
     return charge / (stop - start)
 
 
-PAIR_OUTPUTS = re.compile(r"(?m)^XMS[123] ICOMP .*\n")
+PAIR_OUTPUTS = re.compile(r"(?m)^XMS[AB]([123])_\d+ ICOMP d[ab][123] .*\n")
 
 
 def without_pairs(netlist, folder):
     """A copy of the netlist whose generator sums I_0's share alone, for the run that shows what the pairs do."""
     text = pathlib.Path(netlist).read_text()
     start, end = text.index(".subckt caltide_tcgen "), text.index(".ends", text.index(".subckt caltide_tcgen "))
-    generator, count = PAIR_OUTPUTS.subn("", text[start:end])
-    if count != 3:
-        raise measure.MeasureError(f"found {count} of the three pair outputs XMS1 to XMS3 in caltide_tcgen")
+    pairs = {match[1] for match in PAIR_OUTPUTS.finditer(text[start:end])}
+    if pairs != {"1", "2", "3"}:
+        raise measure.MeasureError(f"found outputs of pairs {sorted(pairs)} of the three in caltide_tcgen")
+    generator = PAIR_OUTPUTS.sub("", text[start:end])
     path = folder / "cells_without_pairs.spice"
     path.write_text(text[:start] + generator + text[end:])
     return str(path)

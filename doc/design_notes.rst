@@ -139,3 +139,74 @@ Transient stopped at 125 C without the pairs
    125 C point with 'timestep too small', the npn of the generator named as the trouble (make compensation). The
    same run with B = 220, at a lower tail current, completed every point. The cause was not found, and the clock
    bench's own points ran at all three corners in both cases.
+
+Self-biased ring and swing-referenced generator
+-----------------------------------------------
+
+The notes above belong to the first cut, whose replica held the swing at a ladder tap. The failures below were
+met while the replica was made self-biased and the generator's I_0 was taken from the swing.
+
+Replica OTA without headroom at VBP
+   With its reference input at VBP (0.31 to 0.60 V over the corners and codes) the first cut's NMOS input pair had
+   no tail headroom at slow_cold. Fix: a PMOS input pair with its body on its own source, and a PMOS tail biased
+   from VBN. The OTA tail keeps 0.216 V at slow_cold, -40 C and 65 uA (bias_loop).
+
+Ring tail squeezed at the crossing
+   The ring tail's smallest headroom comes while the pair crosses over, not at the low level, and was 0.098 V at
+   65 uA, slow_cold, -40 C. Fix: tails of 96/3 um, pairs of 6/0.5 um and loads of 3.6/1 um, which keep 0.150 V
+   there. An 8 um pair alone also reached 0.15 V, but the corners' temperature curves then parted by 0.51% at
+   125 C (ring_law). The wider tails make the ring's curve steeper at every corner: +9.5% at 125 C against 27 C at
+   a fixed 42 uA, where the plan expected +7.7%.
+
+Diode share in the ring cell
+   Measured at the node minimum of a ring cell the diode half carries 36 to 44% of the tail, because the node
+   turns about 45 to 125 mV above VBP before the next stage switches. Loads of 4.8 um gave the same share, so it
+   is a property of three stages rather than of the load. In the replica the share is 50.0 to 50.1% at every
+   corner (bias_loop) and 49.1 to 50.3% over five mismatch samples. The ring's curves agree between corners all
+   the same (0.10% at -40 C, 0.22% at 125 C), so the share in the ring stays as it is and is listed as open.
+
+I_0 copies 6% high
+   The copies of I_0 into the generator's bias and into the sum came out 6.3% high, because the device that holds
+   R_0's far end sits at VBP (0.41 V) while the copies' drains sat near 0.7 V, and L = 10 um still left 3.4%.
+   Fix: NMOS cascodes biased from R_0's far end, which bring the error to 0.4 to 0.7%.
+
+Reference loop phase margin of 44 degrees at -40 C
+   Cause: the pole at R_0's far end (R_0 against the input-pair gates) near a 17 MHz crossover. Fix: the OTA tail
+   halved, the input pair cut to 5/1 um and 1.5 pF on REFOUT. The margin is now at least 67.9 degrees (ref_loop,
+   three corners).
+
+Stalled npn on the slow ramp
+   The 1 ms VDDH ramp of the bias core stopped with 'timestep too small' at slow_cold, with the npn near zero
+   current at -40 C. Fix: a keep-alive current of 60 to 85 nA into the npn and a 1 us largest time step in
+   bias_ramp. The run still fails with a 5 us step, so the step is a workaround.
+
+Pair 3 balanced too near the cold end
+   With its tap at segment 31 the third pair balanced at -26.9 C at fast_hot, 13 K inside the range. Fix: the tap
+   moved to segment 30 and the outputs refitted. Every pair now balances at least 26 K inside the range
+   (offset, three corners).
+
+Trim DAC sweep fell back to gmin stepping
+   Switching every bit of a code at once made the operating point of each DC code fall back to gmin stepping at
+   slow_cold, with the real ldo only. Fix: the trimdac bench moves each bit from one code to the next over eight
+   sweep points. About 30 fallbacks remain at ss and 125 C, and their cause inside the ldo was not found.
+
+Whole-macro transient at 220 s of CPU
+   With 309 unit devices in the trim DAC and the generator's units written as repeated instances, one point of
+   6 us took 220 s (supply bench, tt), against 90 s for the first cut and a budget of 60 s. Fix: the DAC's base,
+   which is always on and whose error only moves B, is one device of 182 fingers, and the transient runs 4 us,
+   because the self-biased loops settle within 0.01% by 1.3 us at tt. A point now takes about 85 s, still above
+   the budget.
+
+Drift of 3.0% after the first integration
+   The generator had been tuned for the plan's ring curve (-4.8% at -40 C, +7.7% at 125 C), and the whole macro at
+   tt drifted from -0.83% at -40 C to +3.03% at 125 C (clock bench), with the same shape at slow_cold (+2.63%)
+   and fast_hot (+4.43%). Cause: the final ring is steeper, as noted above. Fix: the output counts were refitted
+   on a DC sweep of the bias core against the shape that the whole-macro run asked for (I_COMP per volt of swing
+   +5.8% at -40 C and -9.7% at 125 C): the I_0 share from 15 to 13 units, the first pair's falling branch from 11 to
+   21 units, the second pair's rising branch from 1 to 3 and the third's falling branch from 4 to 1. The fit leaves
+   +0.44% to -0.34% at tt and +0.77% to -0.47% at fast_hot in the generator alone.
+
+Code 64 too fast for the DAC's range
+   The first whole-macro run gave 12.92 MHz at code 64 at tt and 16.98 MHz at fast_hot, where code 0 reached only
+   12.74 MHz. Fix: R_0 lengthened from 208.5 to 214 um and the refit above, which together set I_COMP at 27 C to
+   39.1 uA at tt.

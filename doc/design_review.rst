@@ -3,7 +3,9 @@ Design review
 
 The plan of the macro was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases by hand on the kit's model cards and found the faults below. A second review of the plan, also by reading
-alone, added cases S1 to S3. Each row gives the failing case, its severity, the fix, and the test or run that
+alone, added cases S1 to S3. The first cut was then reviewed from its netlists, benches and CI records, with the
+ring and rbias run alone at a fixed tail current, and the plan was changed (R9 to R16). One reviewer read the
+changed plan and added R17 to R20. Each row gives the failing case, its severity, the fix, and the test or run that
 covers it. A run named here is a bench of signoff/caltide.toml unless it says otherwise.
 
 First review
@@ -25,13 +27,12 @@ First review
      - Swing of about 0.6 V, long-channel loads, ring pair L of 0.5 um or more, long-channel NMOS input in the
        replica OTA.
      - bias_loop prints vbp_v and diode_share at codes 0 and 127. The ring's frequency against temperature at
-       fixed I_REF is recorded in runs/ring_temperature.txt. The clock bench's 125 C points at tt and fast_hot.
+       fixed I_REF is the bench ring_law (make ring-law). The clock bench's 125 C points at tt and fast_hot.
    * - R2
      - One LSB of 0.38% leaves code 127 at 23.94% above code 64, so trim_span_high fails.
      - high
-     - B at most 194, code 64 designed near 12.28 MHz. Built with B = 220 and code 64 at 0.95 of I_COMP, because
-       the ring's frequency goes as I_TAIL to the power 1.1 to 2.3 and the steps in f were larger than planned
-       (design notes, Trim steps larger than planned).
+     - B at most 194, code 64 designed near 12.28 MHz. The first cut needed B = 220 (design notes, Trim steps
+       larger than planned). With the self-biased ring f is proportional to the DAC's ratio, and B = 182.
      - The clock bench prints f at codes 0, 64 and 127 and the code found, at every corner.
    * - R3
      - A one-sided search can return the farther code, 0.48% off at fast_hot.
@@ -60,7 +61,8 @@ First review
      - medium
      - The circuit faults are a missing LDO Miller capacitor and a compensation tap moved one segment. The
        layout fault is a ladder tap wired one segment off.
-     - Not built yet: the planted faults are listed in signoff/pending.
+     - The fault ldo_no_miller fails ldo_phase_margin (signoff's faults check). The generator's tap fault waits
+       for the model and the layout fault for the drawn generator, both listed in signoff/pending.
    * - R8
      - A frequency window taken before the bias loops settle reads a frequency that is still moving.
      - medium
@@ -103,11 +105,94 @@ Second review
        matching coefficients (no mismatch run).
      - bias_loop prints vbp_copy_mv. The random copy error is open until a mismatch run is made.
 
+Review of the first cut and of the changed plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - A replica held at a ladder tap leaves the loads' diode share to the process, so the ring's curve at a
+       fixed tail current differs by 27% between corners and drift_corners reads 18% at slow_cold.
+     - high
+     - The replica is self-biased (its low level held at VBP) and the generator's I_0 is taken from the swing.
+     - ring_law at the three corners (make ring-law, runs/ring_law.txt), drift_corners in the clock bench.
+   * - R10
+     - The crossings of transistors against passives are never run, and the trim cannot reach 12 MHz there.
+     - high
+     - With the swing reference f spreads as R_0, C_NODE and k only. The crossings run from a configuration
+       outside signoff/.
+     - make crossings (crossings/caltide_crossings.toml). Not run yet, listed in signoff/pending.
+   * - R11
+     - A step of 0.6% lets the nearer code lie 0.31% from 12 MHz.
+     - medium
+     - B = 182, so a step is at most 0.5495% of f.
+     - trimdac bench, rows trim_step, trim_dnl and trim_monotonic. The clock bench prints step_down_pct and
+       step_up_pct.
+   * - R12
+     - A frequency point ignores the rest of its record once two windows agree.
+     - medium
+     - A point is taken at the end of its record, and every period after the first agreeing windows lies within
+       1% of the last two windows' mean.
+     - tests/test_measure.py: a runt and a lost edge after the windows agree, a drift after an early agreement.
+   * - R13
+     - The trim search walks one code at a time and gives up on a bent curve.
+     - medium
+     - The search interpolates again, from the nearest brackets and then from the slope of the last pair run,
+       with at most six more runs.
+     - tests/test_trim.py: curves bent both ways, powers of 0.4 and 2.3, and a step at code 64.
+   * - R14
+     - The trim DAC's switches drop up to 238 mV and its units share one draw through m.
+     - medium
+     - The bits' gates are switched, so no switch carries current (at most 0.02 mV). Bits are repeated unit
+       instances. The base and the input diode are one device each with fingers, because their errors only move
+       B and the gain, which the trim removes.
+     - trimdac bench over all 128 codes at the three corners and at -40 and 125 C. Its mismatch samples were
+       not run and are listed in signoff/pending.
+   * - R15
+     - The record of what the pairs do compares two operating points.
+     - medium
+     - The record without the pairs must scale I_0's share so that I_COMP at 27 C is equal.
+     - Not built for the new generator, listed in signoff/pending.
+   * - R16
+     - CI already takes 158 CPU-minutes before faults, layout and model.
+     - medium
+     - The whole-macro transient runs 4 us, and .ci/run prints its CPU time.
+     - .ci/run's closing line.
+   * - R17
+     - The replica OTA's NMOS input has no headroom once its inputs sit at VBP.
+     - high
+     - PMOS input pairs in the replica OTA and in the generator's OTA.
+     - bias_loop prints the ring, replica and OTA tail headroom at codes 0 and 127 and at -40 and 125 C.
+       ref_loop prints the generator OTA's tail headroom.
+   * - R18
+     - With code 64 at 12.000 MHz slow_cold cannot reach 11.964 MHz.
+     - high
+     - Code 64 designed near 12.3 MHz at tt.
+     - The clock bench's f at codes 0, 64 and 127 at every corner.
+   * - R19
+     - A 1 ms ramp of the whole macro would take up to 119 CPU-minutes a corner.
+     - high
+     - The 1 ms ramp runs on the bias core without the ring. The budget is 150 CPU-minutes.
+     - bias_ramp (rows bias_ramp_current and bias_ramp_vdd12) and ref_release. .ci/run's closing line.
+   * - R20
+     - A model that takes I_COMP from temperature alone misses the loop through the swing.
+     - high
+     - The model solves the loop through the swing.
+     - Not built yet: the model and model_agreement are listed in signoff/pending.
+
 Cases that held
 ---------------
 
 The reviewers also worked these cases and found no fault: the LDO's start-up from a ramp at slow_cold and its
 headroom at 3.0 V, the compensation pairs' tail headroom at slow_cold and saturation at fast_hot, the sign of each
-term of the sum, the cancellation of the rail out of the frequency, the frequency law, the current budget, the MIM
+term of the sum, the cancellation of the rail out of the frequency, the current budget, the MIM
 area, the offset measure (ladder and divider mismatch drop out), the npn13G2's self-heating at microamperes and the
-LDO's Miller-compensated poles.
+LDO's Miller-compensated poles. The frequency law was counted among them at first, but the first cut's ring did
+not follow it (R9).

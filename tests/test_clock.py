@@ -7,10 +7,11 @@ from caltide import clock, measure
 CASES = pathlib.Path(__file__).parent / "cases"
 
 GENERATOR = """.subckt caltide_tcgen VDD12 VSS ICOMP VLOW REFOUT REFGATE
-XMS1 ICOMP da1 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=10
-XMS2 ICOMP da2 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=7
-XMS3 ICOMP db3 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=14
-XMS0 ICOMP nsum VSS VSS sg13_lv_nmos w=2u l=5u ng=1 m=12
+XMSB1_1 ICOMP db1 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=1
+XMSB1_2 ICOMP db1 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=1
+XMSA2_1 ICOMP da2 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=1
+XMSB3_1 ICOMP db3 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=1
+XMCZ ICOMP ncas share_c VSS sg13_lv_nmos w=37.5u l=1u ng=4 m=1
 .ends
 .subckt caltide_ring VDD12 VSS VBN VBP OUTP OUTN
 XMS1 ICOMP n1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
@@ -32,13 +33,13 @@ def test_without_pairs_removes_the_three_pair_outputs_of_the_generator_only(tmp_
     netlist = tmp_path / "cells.spice"
     netlist.write_text(GENERATOR)
     text = pathlib.Path(clock.without_pairs(netlist, tmp_path)).read_text()
-    assert "XMS0 ICOMP" in text
-    assert text.count("XMS") == 2
+    assert "XMCZ ICOMP" in text
+    assert text.count("XMS") == 1
     assert "XMS1 ICOMP n1" in text
 
 
 def test_without_pairs_needs_all_three(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(GENERATOR.replace("XMS3", "XMS9"))
-    with pytest.raises(measure.MeasureError, match="2 of the three"):
+    netlist.write_text(GENERATOR.replace("XMSB3_1 ICOMP db3", "XMSB9_1 ICOMP db9"))
+    with pytest.raises(measure.MeasureError, match="of the three"):
         clock.without_pairs(netlist, tmp_path)

@@ -2,17 +2,21 @@
 
 Caltide is a crystal-free 12 MHz clock macro for a sensor-interface chip on IHP SG13G2. A regulator makes a 1.2 V
 rail from VDDH. A three-stage differential ring with symmetric loads and MIM load capacitors sets the frequency,
-and a converter turns its output into a full-swing clock. The ring's tail current is a cubic function of
-temperature: the V_BE of a diode-connected npn13G2, halved by an rppd divider, is compared with three staggered
-taps of an rppd ladder by three PMOS differential pairs, and their currents are summed into the reference current.
-A 7-bit static trim scales that current for a one-point trim at 27 C and 3.3 V.
+and a converter turns its output into a full-swing clock. The replica bias is self-biased: its OTA holds the
+replica's low level at the load-gate voltage VBP, so each half of a symmetric load carries half of the tail at the
+low level, and the ring runs at f = I_TAIL / (k C_NODE V_SW) with the swing V_SW = VDD12 - VBP. The compensation
+generator takes its reference current from that swing, I_0 = V_SW / R_0, so the swing cancels and
+f = M(code) c(T) / (k R_0 C_NODE). The shape c(T) is cubic in temperature: the V_BE of a diode-connected npn13G2,
+halved by an rppd divider, is compared with three staggered taps of an rppd ladder by three PMOS differential
+pairs, whose branch currents are summed with a share of I_0 into I_COMP. A 7-bit static trim DAC scales I_COMP by
+M(code) = (182 + code) / 246 for a one-point trim at 27 C and 3.3 V.
 
 ```
- VDDH --+--[ldo]-- VDD12 --+---------------+-----------------+-------------+
- VBG ---'                  |               |                 |             |
+ VDDH --+--[ldo]-- VDD12 --+----------------+-----------------+-------------+
+ VBG ---'                  |                |                 |             |
                          [tcgen]--I_COMP-->[trimdac]--I_REF-->[rbias]--VBN,VBP-->[ring]--OUTP,OUTN-->[d2s]--> CLK
-                           |  tap V_LOW       ^ trim0..trim6    ^
-                           +------------------|-----------------+
+                           ^  I_0 = V_SW/R_0    ^ trim0..trim6    |
+                           +---------------------------- VBP ----+
 ```
 
 | Port | Direction | Level | Function |
@@ -20,7 +24,7 @@ A 7-bit static trim scales that current for a one-point trim at 27 C and 3.3 V.
 | VDDH | supply | 3.0 to 3.6 V | only supply of the macro |
 | VSS | ground | 0 V | |
 | VBG | input | 1.200 V | bandgap reference of the chip, loaded by one MOS gate |
-| trim0 to trim6 | input | 1.2 V CMOS, static | offset-binary trim code, 64 is nominal |
+| trim0 to trim6 | input | 1.2 V CMOS, static | offset-binary trim code, 64 is nominal, trim6 is the MSB |
 | CLK | output | 1.2 V CMOS | 12.000 MHz after trim |
 | VDD12 | output | 1.2 V | regulated rail, for observation only |
 
@@ -66,11 +70,16 @@ make test
 
 `make clock` netlists the schematics and runs the whole clock at the typical corner: the trim search at 27 C and
 3.3 V, then the trimmed code from -40 to 125 C, printing the trimmed frequency (`freq_mhz`) and the drift
-(`drift_pct`). `make test` installs pytest where it is missing, builds everything from source, runs the tests of
-the measurement code and `signoff run` on each configuration in signoff/, and prints signoff/pending. CI runs
-`.ci/run`, which installs what it needs and calls `make test`. Longer records are make targets: `make compensation`
-(the clock with and without the pair currents), `make ring-temperature` and `make record` (the table of a whole
-`signoff run`).
+(`drift_pct`). It runs 13 to 15 whole-macro points of 4 us, up to four at a time, and takes about 8 minutes on
+8 cores. Each point keeps its deck, log and waveform in its own folder under build/signoff/caltide/spec/clock/tt/.
+One bench at one corner runs as `signoff sim signoff/caltide.toml BENCH --corner tt` (corners tt, slow_cold and
+fast_hot). `make test` installs pytest where it is missing, builds everything from source, runs the tests of the
+measurement code and `signoff run` on each configuration in signoff/, and prints signoff/pending. CI runs
+`.ci/run`, which installs what it needs, calls `make test` and prints its wall and CPU time. Longer records are
+make targets: `make ring-law` (ring and rbias at a fixed tail current over temperature, runs/ring_law.txt),
+`make crossings` (each block's short bench and the clock at the crossings of transistors against passives, from
+crossings/caltide_crossings.toml, which CI does not run), `make compensation` and `make record` (the table of a
+whole `signoff run`).
 
 The project needs `signoff`, the sign-off tool installed on these machines. It judges every row of
 signoff/caltide.limits.toml (an equal copy of the locked limits) and the project's own rows in
@@ -81,11 +90,12 @@ in signoff/pending, with its reason.
 
 | Folder | Content |
 |---|---|
-| xschem/ | leaf schematics: ldo, tcgen, trimdac, rbias, ring, d2s |
+| xschem/ | leaf schematics: caltide_ldo, caltide_tcgen, caltide_trimdac, caltide_rbias, caltide_ring, caltide_d2s |
 | spice/ | the hand-written top level, caltide |
 | benches/ | ngspice decks, and the circuit that the clock bench places around the macro |
 | caltide/ | the measurement code: frequency, duty cycle, deviation, start-up time and the trim search |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| crossings/ | the configuration of the crossings, run by make crossings and never by CI |
 | doc/ | design review, design notes |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| tests/ | tests of the measurement code, with their inputs in tests/cases/, and planted faults in tests/faults/ |
 | runs/ | records of the runs that figures name |
