@@ -194,8 +194,8 @@ Whole-macro transient at 220 s of CPU
    With 309 unit devices in the trim DAC and the generator's units written as repeated instances, one point of
    6 us took 220 s (supply bench, tt), against 90 s for the first cut and a budget of 60 s. Fix: the DAC's base,
    which is always on and whose error only moves B, is one device of 182 fingers, and the transient runs 4 us,
-   because the self-biased loops settle within 0.01% by 1.3 us at tt. A point now takes about 85 s, still above
-   the budget.
+   because the self-biased loops settle within 0.01% by 1.3 us at tt. A point (code 54 at tt, 10,137 time
+   points) now takes 113 s of CPU, measured while CI ran beside it, still above the budget.
 
 Drift of 3.0% after the first integration
    The generator had been tuned for the plan's ring curve (-4.8% at -40 C, +7.7% at 125 C), and the whole macro at
@@ -208,5 +208,20 @@ Drift of 3.0% after the first integration
 
 Code 64 too fast for the DAC's range
    The first whole-macro run gave 12.92 MHz at code 64 at tt and 16.98 MHz at fast_hot, where code 0 reached only
-   12.74 MHz. Fix: R_0 lengthened from 208.5 to 214 um and the refit above, which together set I_COMP at 27 C to
-   39.1 uA at tt.
+   12.74 MHz. Fix tried: R_0 lengthened from 208.5 to 214 um and the refit above, which set code 64 to 12.504 MHz
+   at tt, 9.694 MHz at slow_cold and 16.448 MHz at fast_hot (runs/clock_corners.txt). slow_cold then trims at
+   code 125 (11.999 MHz), but fast_hot still gives 12.359 MHz at code 0. Cause: the spread of f at code 64 over
+   the corners is 1.697, and the DAC's ratio reaches f only to a power of about 0.93 at the corners (code 0 gives
+   0.7514 of code 64 at fast_hot, code 127 gives 1.2456 at slow_cold), so the usable range is 1.658. A longer R_0
+   moves the miss from fast_hot to slow_cold (217 um was estimated to give 12.19 MHz at fast_hot and 11.91 MHz at
+   slow_cold, so both would miss). freq_trimmed stays open at fast_hot until the spread of k over the corners
+   shrinks or the DAC's range grows without a larger step.
+
+VDD12 overshoot at slow_cold power-up
+   The whole macro on a 5 us VDDH ramp peaked at 1.3716 V at slow_cold (startup, signoff run on a clean clone),
+   where the first cut peaked at 1.297 V at worst. VDD12 reaches 1.27 V at 4 us while the swing-referenced bias
+   core is still starting, so the ldo carries only a light load, as in the light-load case of the regulator
+   above, and the ring's current then arrives at about 6 us and pulls VDD12 down to 0.97 V before it settles.
+   Fix tried: an sg13_hv PMOS from VDD12 to ground driven by the ldo's overshoot detector, to discharge VDD12 while
+   the pull-up acts. The peak moved only to 1.3688 V (startup at slow_cold) and the ldo_ramp peak at fast_hot rose
+   from 1.297 to 1.301 V, so the device was taken out again. startup_peak stays open.

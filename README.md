@@ -31,30 +31,31 @@ M(code) = (182 + code) / 246 for a one-point trim at 27 C and 3.3 V.
 ## Results
 
 Every figure below comes from the transistor schematics of all six blocks, with estimated wire loads (no block
-is drawn yet). Unless a row says otherwise it comes from the signoff run that CI made on a clean clone on
-2026-12-23 (10 min 51 s on 8 cores), whose table is kept in runs/signoff_table.md.
+is drawn yet, so nothing comes from an extracted layout or from the model). Unless a row says otherwise it comes
+from the signoff run that .ci/run made on a clean clone on 2026-12-23, whose table is kept in
+runs/signoff_table.md. The clock bench's points at the three corners are listed in runs/clock_corners.txt.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Frequency after trim at 27 C, 3.3 V | 11.964 to 12.036 MHz | 12.004 (code 69) | 11.997 (code 52) | 12.022 (code 44) | met |
-| Drift over -40 to 125 C after trim | 1.0% at tt, 1.5% at every corner | 0.47% | 18.04% | 10.11% | met at tt, open at the corners |
-| Trim span, code 0 and code 127 against code 64 | -24% and +24% | -33.5%, +40.2% | -40.6%, +28.2% | -26.4%, +33.3% | met |
-| Frequency change over VDDH 3.0 to 3.6 V, code 64 | 0.2% | 0.0053% | 0.0054% | 0.001% | met |
-| Duty cycle over the drift sweep | 47 to 53% | 49.97 to 49.99% | 49.95 to 49.98% | 50.01 to 50.04% | met |
-| Current from VDDH, 27 C, trimmed | 1.0 mA | 0.350 mA | | | met |
-| Compensation-pair offset sigma, 30 samples | 2.0 mV | 0.96, 1.44, 1.02 mV | | | met |
-| Loop phase margin, ldo, replica bias, reference | 45 degrees | | | | met, least 53.5 degrees at fast_hot (ldo) |
-| Loop gain margin, ldo, replica bias, reference | 10 dB | | | | met, least 16.6 dB at fast_hot (ldo) |
-| Start-up, VDDH at 90% to CLK within 1% | 20 us | 1.62 us | 2.39 us | 1.13 us | met |
-| Highest VDD12 at power-up, whole macro | 1.32 V | | | 1.297 V at worst | met |
+| Frequency after trim at 27 C, 3.3 V | 11.964 to 12.036 MHz | 12.018 (code 54) | 11.999 (code 125) | 12.359 (code 0) | missed at fast_hot |
+| Drift over -40 to 125 C after trim | 1.0% at tt, 1.5% at every corner | 0.49% | 0.22% | 2.12% | missed at fast_hot |
+| Drift, stretch | 0.4% at tt | 0.49% | | | missed (stretch) |
+| Trim span, code 0 and code 127 against code 64 | -24% and +24% | -24.91%, +24.56% | -24.93%, +24.56% | -24.86%, +24.49% | met |
+| Largest trim DAC step, all 128 codes (DC) | 0.55% | 0.5491% | 0.5491% | 0.5495% | met |
+| Frequency change over VDDH 3.0 to 3.6 V, code 64 | 0.2% | | | 0.0017% at worst | met |
+| Duty cycle over the drift sweep | 47 to 53% | | | 50.02 to 50.10% | met |
+| Current from VDDH, 27 C, trimmed | 1.0 mA | 0.438 mA | | | met |
+| Compensation-pair offset sigma, 30 samples | 2.0 mV | 1.05, 1.05, 1.21 mV | | | met |
+| Loop phase margin, ldo, replica bias, reference | 45 degrees | | | | met, least 53.0 degrees (replica bias, fast_hot) |
+| Loop gain margin, ldo, replica bias, reference | 10 dB | | | | met, least 10.8 dB (replica bias, slow_cold) |
+| Start-up, VDDH at 90% to CLK within 1% | 20 us | | | 5.67 us at worst | met |
+| Highest VDD12 at power-up, whole macro | 1.32 V | | | | met |
 | Model against transistors | 0.3% | | | | open, the model is not built |
 
-The pair currents do real work. At tt, with the pairs in the sum, the trimmed clock stays within +0.47% and
--0.39% of its 27 C frequency from -40 to 125 C. With the three pair outputs taken out of the sum (bench
-uncompensated, run by make compensation and kept in runs/compensation_tt.txt) the generator gives I_0's share
-alone, the trim clamps at code 127 (9.07 MHz), and the clock moves from +0.32% at 5 C to -1.33% at 100 C, with a
-bend at the cold end (-0.69% at -40 C). The ring alone at a fixed tail current moves +4.3 to -6.0% at tt
-(runs/ring_temperature.txt).
+The trimmed clock at tt stays within +0.49% and -0.23% of its 27 C frequency from -40 to 125 C, and at slow_cold
+within +0.22% and -0.18%. At fast_hot the whole range of the trim DAC is used: code 0 still gives 12.359 MHz,
+because the spread of f at code 64 over the corners (9.694 to 16.448 MHz) is larger than the DAC's usable range,
+and the drift there rises to +2.12% at 125 C. Both are listed in signoff/pending with their causes.
 
 Open items, with their reasons, are listed in signoff/pending.
 
