@@ -225,3 +225,13 @@ VDD12 overshoot at slow_cold power-up
    Fix tried: an sg13_hv PMOS from VDD12 to ground driven by the ldo's overshoot detector, to discharge VDD12 while
    the pull-up acts. The peak moved only to 1.3688 V (startup at slow_cold) and the ldo_ramp peak at fast_hot rose
    from 1.297 to 1.301 V, so the device was taken out again. startup_peak stays open.
+
+Ring curve depends on the tail current
+   The ring's curve at a fixed tail current is not the same at every current: at tt f(-40 C)/f(27 C) is -3.61% at
+   42 uA and -4.82% at 27 uA, and f(125 C)/f(27 C) is +9.47% at 42 uA (make ring-law, runs/ring_law.txt). The
+   generator's shape was fitted at the currents that tt and slow_cold trim to, so fast_hot, which trims at code 0
+   and the lowest current, drifts to +2.12% at 125 C. This is open (drift_corners at fast_hot).
+
+ring_law stopped at 100 C at tt
+   In make ring-law the 42 uA point at 100 C at tt stopped with 'timestep too small' at node vbg, while the other
+   points of that run and the slow_cold run completed. The cause was not found. The record keeps the failure.

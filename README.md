@@ -49,13 +49,15 @@ runs/signoff_table.md. The clock bench's points at the three corners are listed 
 | Loop phase margin, ldo, replica bias, reference | 45 degrees | | | | met, least 53.0 degrees (replica bias, fast_hot) |
 | Loop gain margin, ldo, replica bias, reference | 10 dB | | | | met, least 10.8 dB (replica bias, slow_cold) |
 | Start-up, VDDH at 90% to CLK within 1% | 20 us | | | 5.67 us at worst | met |
-| Highest VDD12 at power-up, whole macro | 1.32 V | | | | met |
+| Highest VDD12 at power-up, whole macro | 1.32 V | 1.284 V | 1.372 V | 1.297 V | missed at slow_cold |
 | Model against transistors | 0.3% | | | | open, the model is not built |
 
 The trimmed clock at tt stays within +0.49% and -0.23% of its 27 C frequency from -40 to 125 C, and at slow_cold
 within +0.22% and -0.18%. At fast_hot the whole range of the trim DAC is used: code 0 still gives 12.359 MHz,
 because the spread of f at code 64 over the corners (9.694 to 16.448 MHz) is larger than the DAC's usable range,
-and the drift there rises to +2.12% at 125 C. Both are listed in signoff/pending with their causes.
+and the drift there rises to +2.12% at 125 C. At slow_cold VDD12 overshoots to 1.372 V on a 5 us power-up ramp,
+because the bias core now starts after the rail is up and the regulator sees a light load until then. The three
+are listed in signoff/pending with their causes.
 
 Open items, with their reasons, are listed in signoff/pending.
 
@@ -71,7 +73,7 @@ make test
 
 `make clock` netlists the schematics and runs the whole clock at the typical corner: the trim search at 27 C and
 3.3 V, then the trimmed code from -40 to 125 C, printing the trimmed frequency (`freq_mhz`) and the drift
-(`drift_pct`). It runs 13 to 15 whole-macro points of 4 us, up to four at a time, and takes about 8 minutes on
+(`drift_pct`). It runs 13 to 15 whole-macro points of 4 us, up to four at a time, and takes about 10 minutes on
 8 cores. Each point keeps its deck, log and waveform in its own folder under build/signoff/caltide/spec/clock/tt/.
 One bench at one corner runs as `signoff sim signoff/caltide.toml BENCH --corner tt` (corners tt, slow_cold and
 fast_hot). `make test` installs pytest where it is missing, builds everything from source, runs the tests of the
