@@ -63,6 +63,10 @@ ring-law: netlists
 	{ echo "Written by make ring-law: signoff sim of the bench ring_law at each corner."; \
 	  for corner in tt slow_cold fast_hot; do \
 	    signoff sim signoff/caltide.toml ring_law --corner $$corner --out build/signoff/ring_law.$$corner; \
+	  done; \
+	  for corner in tt slow_cold fast_hot; do \
+	    echo; echo "$$corner: tail_ua temp_c freq_mhz dev_pct swing_v diode_share ring_tail_headroom_v"; \
+	    awk -f benches/ring_law_table.awk build/signoff/ring_law.$$corner/spec/ring_law/$$corner/run.log; \
 	  done; } > runs/ring_law.txt 2>&1
 
 # the crossings of transistors against passives, from a configuration that CI does not run

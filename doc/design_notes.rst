@@ -228,7 +228,8 @@ VDD12 overshoot at slow_cold power-up
 
 Ring curve depends on the tail current
    The ring's curve at a fixed tail current is not the same at every current: at tt f(-40 C)/f(27 C) is -3.61% at
-   42 uA and -4.82% at 27 uA, and f(125 C)/f(27 C) is +9.47% at 42 uA (make ring-law, runs/ring_law.txt). The
+   42 uA and -4.82% at 27 uA, and f(125 C)/f(27 C) is +7.20% at 60 uA, +9.47% at 42 uA and +12.51% at 27 uA
+   (make ring-law, runs/ring_law.txt), so k is not independent of the current as the plan expected. The
    generator's shape was fitted at the currents that tt and slow_cold trim to, so fast_hot, which trims at code 0
    and the lowest current, drifts to +2.12% at 125 C. This is open (drift_corners at fast_hot).
 
