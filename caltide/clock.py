@@ -20,7 +20,6 @@ WORKERS = max(1, min(4, len(os.sched_getaffinity(0)) // 2))
 SETTLE = 1.0e-6
 STOP = 4.0e-6
 STEP_LIMIT = 1.0e-9
-FAILED = measure.FAILED
 
 
 def deck(root, header, netlist, code, temperature, supply, vbg):
@@ -88,8 +87,8 @@ class Bench:
             (folder / "clock.sp").write_text(deck(self.root, self.header, self.netlist, code, temperature, supply, self.vbg))
             with open(folder / "ngspice.log", "w") as log:
                 finished = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            text = (folder / "ngspice.log").read_text(errors="replace")
-            if finished.returncode != 0 or FAILED.search(text) or not (folder / "clock.txt").exists():
+            measure.check_log(folder / "ngspice.log")
+            if finished.returncode != 0 or not (folder / "clock.txt").exists():
                 raise measure.MeasureError(f"ngspice failed in {folder}")
             clock = measure.clock_of_file(folder / "clock.txt", SETTLE, columns=3)
             current = supply_current(folder / "clock.txt", clock.start, clock.stop)

@@ -20,7 +20,7 @@ def main(folders):
             raise measure.MeasureError(f"{folder} holds no point folders")
         for code, temperature, supply, path in points:
             log = (path / "ngspice.log").read_text(errors="replace") if (path / "ngspice.log").exists() else ""
-            note = "ngspice stopped: " + clock.FAILED.search(log)[0].strip() if clock.FAILED.search(log) else ""
+            note = "ngspice stopped: " + measure.FAILED.search(log)[0].strip() if measure.FAILED.search(log) else ""
             try:
                 found = measure.clock_of_file(path / "clock.txt", clock.SETTLE, columns=3)
                 print(f"{code:>5} {temperature:>7g} {supply:>6g} {found.frequency / 1e6:>10.5f} {found.duty * 100:>8.3f}  {note}")
