@@ -233,6 +233,11 @@ Ring curve depends on the tail current
    generator's shape was fitted at the currents that tt and slow_cold trim to, so fast_hot, which trims at code 0
    and the lowest current, drifts to +2.12% at 125 C. This is open (drift_corners at fast_hot).
 
+ring_law window off the end of its record
+   The first ring_law deck placed its two closing windows from a period estimated early in the record, and at
+   some points they ran past its end, so the measure failed. Fix: the period is taken from rises 8 to 12 and the
+   windows start 18.5 periods before the end.
+
 ring_law stopped at 100 C at tt
    In make ring-law the 42 uA point at 100 C at tt stopped with 'timestep too small' at node vbg, while the other
    points of that run and the slow_cold run completed. The cause was not found. The record keeps the failure.
