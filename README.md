@@ -78,7 +78,7 @@ make test
 One bench at one corner runs as `signoff sim signoff/caltide.toml BENCH --corner tt` (corners tt, slow_cold and
 fast_hot). `make test` installs pytest where it is missing, builds everything from source, runs the tests of the
 measurement code and `signoff run` on each configuration in signoff/, and prints signoff/pending. CI runs
-`.ci/run`, which installs what it needs, calls `make test` and prints its wall and CPU time (19 minutes and 124
+`.ci/run`, which installs what it needs, calls `make test` and prints its wall and CPU time (17 minutes and 116
 CPU-minutes on 8 cores for the run kept in runs/signoff_table.md). Longer records are
 make targets: `make ring-law` (ring and rbias at a fixed tail current over temperature, runs/ring_law.txt),
 `make crossings` (each block's short bench and the clock at the crossings of transistors against passives, from

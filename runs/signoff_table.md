@@ -1,4 +1,4 @@
-Written from build/signoff/caltide/spec/table.md of the signoff run that .ci/run made on a clean clone on 2026-12-23 (SIGNOFF OPEN, 1122 s of wall time and 7415 s of user CPU on 8 cores).
+Written from build/signoff/caltide/spec/table.md of the signoff run that .ci/run made on a clean clone on 2026-12-23 (SIGNOFF OPEN, 996 s of wall time and 6986 s of user CPU on 8 cores).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
