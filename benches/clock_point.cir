@@ -30,3 +30,6 @@ cbuffered clock_buffered 0 5f
 
 * kick the ring off its balanced operating point
 .ic v(xdut.xring.n1n)=1.1 v(xdut.xring.n1p)=0.7
+
+* the operating point of the whole macro can fail to converge from zero at the slow corner; the rail is known
+.nodeset v(vdd12)=1.2

@@ -29,17 +29,31 @@ rtrim6 trim6 vdd12 1k
 vinject refgate refout dc 0 ac 0
 iinject 0 refgate dc 0 ac 0
 
+* R_0 as drawn, ten rppd segments of 21.4 um, at 0.6 V: the extracted generator's own resistor
+* segments carry no names that a probe could reach
+vr0copy r0copy0 0 0.6
+xr0copy1 r0copy0 r0copy1 0 rppd w=1u l=21.4u m=1 b=0
+xr0copy2 r0copy1 r0copy2 0 rppd w=1u l=21.4u m=1 b=0
+xr0copy3 r0copy2 r0copy3 0 rppd w=1u l=21.4u m=1 b=0
+xr0copy4 r0copy3 r0copy4 0 rppd w=1u l=21.4u m=1 b=0
+xr0copy5 r0copy4 r0copy5 0 rppd w=1u l=21.4u m=1 b=0
+xr0copy6 r0copy5 r0copy6 0 rppd w=1u l=21.4u m=1 b=0
+xr0copy7 r0copy6 r0copy7 0 rppd w=1u l=21.4u m=1 b=0
+xr0copy8 r0copy7 r0copy8 0 rppd w=1u l=21.4u m=1 b=0
+xr0copy9 r0copy8 r0copy9 0 rppd w=1u l=21.4u m=1 b=0
+xr0copy10 r0copy9 0 0 rppd w=1u l=21.4u m=1 b=0
+
 .control
 set num_threads=1
 foreach celsius -40 27 125
   option temp=$celsius
   op
-  let i0_ua = 1e6 * (v(vdd12) - v(xgen.vr0)) / @n.xgen.xr0.nr1[r_dc]
+  let i0_ua = 1e6 * (v(vdd12) - v(xgen.vr0)) * abs(i(vr0copy)) / 0.6
   let vsw_v = v(vdd12) - v(vbp)
-  let ota_tail_headroom_v = abs(@n.xgen.xmot.nsg13_lv_pmos[vds]) - abs(@n.xgen.xmot.nsg13_lv_pmos[vdss])
-  let startup_ua = 1e6 * (abs(@n.xgen.xmkp.nsg13_lv_pmos[ids]) + abs(@n.xgen.xmkq.nsg13_lv_pmos[ids]) + abs(@n.xgen.xmki.nsg13_lv_nmos[ids]))
+  * the extracted generator names nets, not devices, so the OTA tail's drain-source voltage stands for its headroom
+  let ota_tail_vds_v = v(vdd12) - v(xgen.ota_s)
   echo "temp_c = $celsius"
-  print i0_ua vsw_v ota_tail_headroom_v startup_ua
+  print i0_ua vsw_v ota_tail_vds_v
 
   alter vinject acmag=1
   alter iinject acmag=0

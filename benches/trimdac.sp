@@ -48,14 +48,14 @@ foreach pass 1 2 3
   end
   dc vcount 0 127 0.125
 
-  * a gate line of a bit that is off sits at vdd12 and is left out
+  * a gate line of a bit that is off sits at vdd12 and is left out; trim6's line is on while the bit is low
   let line_drop = abs(v(xdac.gate0) - v(icomp)) * v(code0) / 1.2
   let line_drop = line_drop + (abs(v(xdac.gate1) - v(icomp)) * v(code1) / 1.2 - line_drop) * (abs(v(xdac.gate1) - v(icomp)) * v(code1) / 1.2 gt line_drop)
   let line_drop = line_drop + (abs(v(xdac.gate2) - v(icomp)) * v(code2) / 1.2 - line_drop) * (abs(v(xdac.gate2) - v(icomp)) * v(code2) / 1.2 gt line_drop)
   let line_drop = line_drop + (abs(v(xdac.gate3) - v(icomp)) * v(code3) / 1.2 - line_drop) * (abs(v(xdac.gate3) - v(icomp)) * v(code3) / 1.2 gt line_drop)
   let line_drop = line_drop + (abs(v(xdac.gate4) - v(icomp)) * v(code4) / 1.2 - line_drop) * (abs(v(xdac.gate4) - v(icomp)) * v(code4) / 1.2 gt line_drop)
   let line_drop = line_drop + (abs(v(xdac.gate5) - v(icomp)) * v(code5) / 1.2 - line_drop) * (abs(v(xdac.gate5) - v(icomp)) * v(code5) / 1.2 gt line_drop)
-  let line_drop = line_drop + (abs(v(xdac.gate6) - v(icomp)) * v(code6) / 1.2 - line_drop) * (abs(v(xdac.gate6) - v(icomp)) * v(code6) / 1.2 gt line_drop)
+  let line_drop = line_drop + (abs(v(xdac.gate6) - v(icomp)) * (1.2 - v(code6)) / 1.2 - line_drop) * (abs(v(xdac.gate6) - v(icomp)) * (1.2 - v(code6)) / 1.2 gt line_drop)
   let all_iref = i(vout)
   let all_offset = v(icomp) - v(vbn)
   let all_own = i(vsupply) - 35u - i(vout)
@@ -75,26 +75,34 @@ foreach pass 1 2 3
     let code = code + 1
   end
 
+  * trim6 scales the input diode, so each half of the codes has its own lsb; the step between
+  * codes 63 and 64 counts in the largest step and in monotonicity, not in dnl or inl
   let lower = iref[0,126]
   let upper = iref[1,127]
-  let lsb = (iref[127] - iref[0]) / 127
   let step = 100 * (upper - lower) / lower
-  let dnl = (upper - lower) / lsb - 1
-  let inl = (iref - iref[0]) / lsb - vector(128)
+  let lsb_low = (iref[63] - iref[0]) / 63
+  let lsb_high = (iref[127] - iref[64]) / 63
+  let dnl_low = maximum(abs((iref[1,63] - iref[0,62]) / lsb_low - 1))
+  let dnl_high = maximum(abs((iref[65,127] - iref[64,126]) / lsb_high - 1))
+  let dnl = dnl_low + (dnl_high - dnl_low) * (dnl_high gt dnl_low)
+  let inl_low = maximum(abs((iref[0,63] - iref[0]) / lsb_low - vector(64)))
+  let inl_high = maximum(abs((iref[64,127] - iref[64]) / lsb_high - vector(64)))
+  let inl = inl_low + (inl_high - inl_low) * (inl_high gt inl_low)
 
   let step_max_pct$suffix = maximum(step)
-  let dnl_max_lsb$suffix = maximum(abs(dnl))
-  let inl_max_lsb$suffix = maximum(abs(inl))
+  let dnl_max_lsb$suffix = dnl
+  let inl_max_lsb$suffix = inl
   let monotonic$suffix = minimum(step) gt 0
   let ratio_code0$suffix = iref[0] / iref[64]
   let ratio_code127$suffix = iref[127] / iref[64]
   let gain_code64$suffix = iref[64] / 35u
+  let step_msb_pct$suffix = 100 * (iref[64] / iref[63] - 1)
   let switch_drop_mv$suffix = 1000 * maximum(drop)
   let drain_offset_min_mv$suffix = 1000 * minimum(offset)
   let drain_offset_max_mv$suffix = 1000 * maximum(offset)
   let own_current_ua$suffix = 1e6 * maximum(own)
   print step_max_pct$suffix dnl_max_lsb$suffix inl_max_lsb$suffix monotonic$suffix
-  print ratio_code0$suffix ratio_code127$suffix gain_code64$suffix switch_drop_mv$suffix
+  print ratio_code0$suffix ratio_code127$suffix gain_code64$suffix step_msb_pct$suffix switch_drop_mv$suffix
   print drain_offset_min_mv$suffix drain_offset_max_mv$suffix own_current_ua$suffix
 end
 .endc

@@ -18,11 +18,13 @@ TRIM_SUPPLY = 3.3
 TEMPERATURES = (-40.0, -15.0, 5.0, 27.0, 50.0, 75.0, 100.0, 125.0)
 WORKERS = max(1, min(4, len(os.sched_getaffinity(0)) // 2))
 SETTLE = 1.0e-6
-STOP = 4.0e-6
+STOP = 3.0e-6
+LONG_STOP = 4.5e-6
 STEP_LIMIT = 1.0e-9
+RETRY_STEP_LIMIT = 0.7e-9
 
 
-def deck(root, header, netlist, code, temperature, supply, vbg):
+def deck(root, header, netlist, code, temperature, supply, vbg, stop=STOP, step_limit=STEP_LIMIT):
     bits = " ".join(f"bit{index}={(code >> index) & 1}" for index in range(7))
     return "\n".join([
         f"* caltide clock, code {code}, {temperature:g} C, VDDH {supply:g} V",
@@ -34,7 +36,7 @@ def deck(root, header, netlist, code, temperature, supply, vbg):
         f".temp {temperature}",
         ".control",
         "save v(clk) v(vdd12) i(vddh)",
-        f"tran 0.2n {STOP} 0 {STEP_LIMIT}",
+        f"tran 0.2n {stop} 0 {step_limit}",
         "wrdata clock.txt v(clk) v(vdd12) i(vddh)",
         ".endc",
         ".end",
@@ -69,31 +71,109 @@ def without_pairs(netlist, folder):
     return str(path)
 
 
+UNIT = re.compile(r"^(X\S+)\s+(.*?\ssg13_(?:lv|hv)_[np]mos\s.*?)\s+m=1\s*$")
+MISMATCH = re.compile(r"(?m)^\.lib\s.*_(mismatch|stat)\s*$")
+MERGED_CELLS = ("caltide_trimdac",)
+
+
+def shorted(line):
+    """A subcircuit device whose terminals all sit on one net, such as a layout's dummy, which carries nothing."""
+    words = line.split()
+    if not words or not words[0][:1] in "Xx":
+        return False
+    model = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
+    return model >= 3 and len(set(words[1:model])) == 1
+
+
+def merged_units(netlist, header, folder):
+    """A copy of the netlist in which the trim DAC's identical devices in parallel become one device with m.
+
+    Devices whose terminals are all on one net, such as the drawn generator's dummies, are left out.
+
+    Repeated unit devices carry the matching in mismatch runs, where each needs its own draw, so a header that
+    loads mismatch models keeps the netlist as it is. Without mismatch the copies are exactly one device with m,
+    and the DAC's 63 units and their switches then cost one evaluation each instead of many. The generator keeps
+    its copies: merged too, they left the npn's transient stalled at one slow_cold point.
+    """
+    if MISMATCH.search(pathlib.Path(header).read_text()):
+        return netlist
+    merged, counts, lines, inside = [], {}, pathlib.Path(netlist).read_text().split("\n"), False
+    for line in lines:
+        if shorted(line):
+            continue
+        found = UNIT.match(line)
+        if line.lower().startswith(".subckt"):
+            counts, inside = {}, line.split()[1] in MERGED_CELLS
+        if found and inside:
+            body = found[2]
+            if body in counts:
+                counts[body][1] += 1
+                continue
+            counts[body] = [len(merged), 1]
+            merged.append(line)
+            continue
+        merged.append(line)
+        if line.lower().startswith(".ends"):
+            for body, (index, count) in counts.items():
+                if count > 1:
+                    merged[index] = f"{UNIT.match(merged[index])[1]} {body} m={count}"
+            counts, inside = {}, False
+    path = folder / ("merged_" + pathlib.Path(netlist).name)
+    path.write_text("\n".join(merged))
+    return str(path)
+
+
 class Bench:
     def __init__(self, environment, pairs=True):
         self.root = pathlib.Path.cwd()
         self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
         self.header = environment["SIGNOFF_HEADER"]
-        self.netlist = environment["SIGNOFF_NETLIST"] if pairs else without_pairs(environment["SIGNOFF_NETLIST"], self.folder)
+        netlist = environment["SIGNOFF_NETLIST"] if pairs else without_pairs(environment["SIGNOFF_NETLIST"], self.folder)
+        self.netlist = merged_units(netlist, self.header, self.folder)
         self.supply = float(environment["SIGNOFF_VDD"])
         self.vbg = float(environment.get("SIGNOFF_VBG", "1.2"))
         self.done = {}
+        self.cpu = {}
 
     def point(self, code, temperature, supply):
         key = (code, temperature, supply)
         if key not in self.done:
             folder = self.folder / f"code{code}_{temperature:g}C_{supply:g}V"
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / "clock.sp").write_text(deck(self.root, self.header, self.netlist, code, temperature, supply, self.vbg))
-            with open(folder / "ngspice.log", "w") as log:
-                finished = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            measure.check_log(folder / "ngspice.log")
-            if finished.returncode != 0 or not (folder / "clock.txt").exists():
-                raise measure.MeasureError(f"ngspice failed in {folder}")
-            clock = measure.clock_of_file(folder / "clock.txt", SETTLE, columns=3)
+            stop, step_limit = STOP, STEP_LIMIT
+            for attempt in range(3):
+                try:
+                    clock = self.run(folder, code, temperature, supply, stop, step_limit)
+                    break
+                except measure.NotSettled:
+                    # slow codes at the slow corner hold too few periods in the short record
+                    if attempt == 2 or stop == LONG_STOP:
+                        raise
+                    stop = LONG_STOP
+                except measure.Stalled:
+                    # the npn's model stalled a few points of the extracted generator at one time step, and
+                    # any other step limit passed them; a second stall fails the point
+                    if attempt == 2 or step_limit == RETRY_STEP_LIMIT:
+                        raise
+                    step_limit = RETRY_STEP_LIMIT
             current = supply_current(folder / "clock.txt", clock.start, clock.stop)
             self.done[key] = (clock, current)
         return self.done[key]
+
+    def run(self, folder, code, temperature, supply, stop, step_limit):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "clock.txt").unlink(missing_ok=True)
+        (folder / "clock.sp").write_text(deck(self.root, self.header, self.netlist, code, temperature, supply, self.vbg,
+                                              stop, step_limit))
+        with open(folder / "ngspice.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "clock.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            # wait4 gives this run's own CPU time while other workers run beside it
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[(folder.name, stop, step_limit)] = usage.ru_utime + usage.ru_stime
+        measure.check_log(folder / "ngspice.log")
+        if process.returncode != 0 or not (folder / "clock.txt").exists():
+            raise measure.MeasureError(f"ngspice failed in {folder}")
+        return measure.clock_of_file(folder / "clock.txt", SETTLE, columns=3)
 
     def points(self, keys):
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -137,6 +217,11 @@ def main(arguments):
         print(f"duty_pct = {clock.duty * 100:.3f}")
     print(f"worst_temp_c = {worst[0]:g}")
     print(f"drift_pct = {abs(worst[1]):.4f}")
+
+    short = [seconds for (_, stop, step_limit), seconds in bench.cpu.items() if (stop, step_limit) == (STOP, STEP_LIMIT)]
+    print(f"point_cpu_s = {max(short):.1f}")
+    print(f"points = {len(bench.cpu)}")
+    print(f"runs_again = {len(bench.cpu) - len(short)}")
 
 
 if __name__ == "__main__":

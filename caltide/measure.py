@@ -16,6 +16,14 @@ class MeasureError(Exception):
     """The waveform can't give the figure asked for."""
 
 
+class Stalled(MeasureError):
+    """ngspice stopped with 'timestep too small', which a run with another step limit may pass."""
+
+
+class NotSettled(MeasureError):
+    """The record ends before two windows of eight periods agree, so a longer record may still give the figure."""
+
+
 @dataclasses.dataclass
 class Clock:
     frequency: float
@@ -39,7 +47,8 @@ def check_log(path):
     text = pathlib.Path(path).read_text(errors="replace")
     found = FAILED.search(text)
     if found:
-        raise MeasureError(f"{path}: ngspice stopped: {found[0].strip()}")
+        error = Stalled if "too small" in found[0].lower() else MeasureError
+        raise error(f"{path}: ngspice stopped: {found[0].strip()}")
 
 
 def read_columns(path, columns):
@@ -92,11 +101,11 @@ def settled_clock(times, values, threshold, skip=0.0):
     rising = [moment for moment in rising if moment >= skip]
     count = (len(rising) - 1) // WINDOW_PERIODS
     if count < 2:
-        raise MeasureError(f"only {len(rising)} rising edges after {skip:g} s, where {2 * WINDOW_PERIODS + 1} are needed")
+        raise NotSettled(f"only {len(rising)} rising edges after {skip:g} s, where {2 * WINDOW_PERIODS + 1} are needed")
     bounds = rising[len(rising) - 1 - count * WINDOW_PERIODS::WINDOW_PERIODS]
     frequencies = [WINDOW_PERIODS / (stop - start) for start, stop in zip(bounds, bounds[1:])]
     if abs(frequencies[-1] / frequencies[-2] - 1) > AGREEMENT:
-        raise MeasureError(f"the last two windows of {WINDOW_PERIODS} periods differ by "
+        raise NotSettled(f"the last two windows of {WINDOW_PERIODS} periods differ by "
                            f"{abs(frequencies[-1] / frequencies[-2] - 1):.4%}, more than {AGREEMENT:.2%}")
 
     first = next(index for index in range(1, count) if abs(frequencies[index] / frequencies[index - 1] - 1) <= AGREEMENT)

@@ -24,10 +24,26 @@ Line regulation of 2 to 6 mV/V
    line regulation is now under 0.5 mV/V (ldo_loop).
 
 Light-load overshoot at power-up
-   With a 20 uA load the 5 us ramp still peaks at 1.41 to 1.43 V, because the pull-up shuts the pass device but
-   only the load discharges the output. The macro draws far more than 20 uA once its blocks are biased, and the
-   whole-macro startup bench holds the macro's own peak to 1.32 V (row startup_peak). The case at 20 uA is not
-   covered by a row.
+   With a 20 uA load the 5 us ramp peaked at 1.41 to 1.43 V, and the whole macro at 1.3716 V at slow_cold, where
+   the swing-referenced bias core starts after the rail is up. Cause: while VDDH ramps and VDD12 is flat, the pass
+   gate must follow VDDH, which takes C1 dVDDH/dt (about 4.4 uA at 0.6 V/us) from its pull-up, and only 1.5 to 2
+   uA was left, so VDD12 followed VDDH to about 1.29 V. The overshoot pull-up then slammed the pass gate up to
+   VDDH and C1 coupled 0.14 V onto VDD12. Fix: a ramp boost. A 1.54 pF MIM (C6) senses the ramp rate through a
+   diode (M23), and a six-finger mirror (M24) adds about 1.25 C1 dVDDH/dt of pull-up on the pass gate. M22 holds
+   the sense node at VDDH once the ramp ends, so ramps slower than about 0.08 V/us get no boost and the boost
+   draws no current in operation. The light-load peak is now at most 1.2002 V (ldo_ramp, row ldo_light_load_peak)
+   and the whole macro's at most 1.2013 V (startup), with the loop margins unchanged.
+
+Indirect compensation oscillated
+   Moving C1 from the pass gate to the cascode source was tried first against the overshoot. Its phase margin
+   read 87 degrees, but the regulator oscillated in a transient with a 2 us period at tt, and the light-load gain
+   margin was -7 dB at fast_hot from a peak near 5 to 10 MHz. C1 stays on the pass gate.
+
+Ramp boost left VDD12 low
+   Without M22 the boost left VDD12 15 mV low 1 us after the ramp and 3 mV low after 5 us, because M23's
+   subthreshold current decays only as 1/t and the mirror passes it on. A boost of 8 to 10 times C1's need held
+   VDD12 at 0.26 to 0.41 V at the end of the ramp at slow_cold, because it outweighs the amplifier's pull-down in
+   dropout. Six fingers (1.25 C1) are used.
 
 Compensation generator
 ----------------------
@@ -220,11 +236,9 @@ Code 64 too fast for the DAC's range
 VDD12 overshoot at slow_cold power-up
    The whole macro on a 5 us VDDH ramp peaked at 1.3716 V at slow_cold (startup, signoff run on a clean clone),
    where the first cut peaked at 1.297 V at worst. VDD12 reaches 1.27 V at 4 us while the swing-referenced bias
-   core is still starting, so the ldo carries only a light load, as in the light-load case of the regulator
-   above, and the ring's current then arrives at about 6 us and pulls VDD12 down to 0.97 V before it settles.
-   Fix tried: an sg13_hv PMOS from VDD12 to ground driven by the ldo's overshoot detector, to discharge VDD12 while
-   the pull-up acts. The peak moved only to 1.3688 V (startup at slow_cold) and the ldo_ramp peak at fast_hot rose
-   from 1.297 to 1.301 V, so the device was taken out again. startup_peak stays open.
+   core is still starting, so the ldo carries only a light load. Fix tried first: an sg13_hv PMOS from VDD12 to
+   ground driven by the ldo's overshoot detector. The peak moved only to 1.3688 V, so the device was taken out
+   again. The ramp boost of the regulator (above) holds the peak to 1.2013 V.
 
 Ring curve depends on the tail current
    The ring's curve at a fixed tail current is not the same at every current: at tt f(-40 C)/f(27 C) is -3.61% at
@@ -241,3 +255,67 @@ ring_law window off the end of its record
 ring_law stopped at 100 C at tt
    In make ring-law the 42 uA point at 100 C at tt stopped with 'timestep too small' at node vbg, while the other
    points of that run and the slow_cold run completed. The cause was not found. The record keeps the failure.
+
+Trim range, layout and CPU
+--------------------------
+
+Trim range short of the corners
+   With M(code) = (182 + code) / 246 the DAC's range is 1.698 at a step of 0.549%, and a linear DAC cannot
+   have more, because its largest relative step is the one at code 0. The corners need about 1.745 in the DAC's
+   ratio, since f follows the ratio to a power of 0.93 to 0.96. Fix: trim6 now scales the input diode instead of
+   switching 64 units. While trim6 is low, 67 more fingers join the input diode, so the lower half of the codes
+   runs at M = (B + code) / D_LOW and the upper half at M = (B + code - 64) / D_HIGH. The step from code 63 to 64
+   stays under 1/B while D_LOW / D_HIGH is at most (B + 1)(B + 63) / B^2, so the range (D_LOW / D_HIGH)(B + 63) / B
+   reaches about 1.78. With B = 182, D_HIGH = 191 and D_LOW = 258, fast_hot trimmed at code 3 (12.007 MHz) and
+   slow_cold at code 121 (11.997 MHz), but five mismatch samples of the trimdac bench gave a largest step of up to
+   0.567%. B was then raised to 190 (nominal step 0.526%, samples 0.524 to 0.542%), with D_HIGH = 200 and D_LOW =
+   267. On the extracted generator slow_cold then needed code 127 (12.015 MHz), so D_HIGH went to 198 and D_LOW to
+   265. That gave span_low -23.89% at tt (clock bench), because code 0 against code 64 is D_HIGH / D_LOW, which the
+   step from code 63 to 64 holds above B^2 / ((B + 1)(B + 63)), and f follows the ratio to a power of 0.94. With
+   B = 185, D_HIGH = 193 and D_LOW = 260 the ratio is 0.742 and the largest step 0.541%.
+
+Whole-macro point at 113 s of CPU
+   Most of a point's time went to the trim DAC's 127 unit devices and their switches, which ngspice evaluates
+   at every time point although they carry DC only. Fix: in runs without mismatch the clock bench gives the
+   DAC's identical devices in parallel as one device with m, which is exact there, and keeps every unit where
+   the header loads mismatch models. The record is 3 us, and a point whose record holds fewer than two agreeing
+   windows (slow codes at slow_cold) runs once more for 4.5 us.
+
+Operating point lost with merged units
+   With the generator's copies merged as well, the operating point at slow_cold, code 0, failed after gmin and
+   source stepping, and a transient at slow_cold, code 121, 3.0 V stopped at 0.22 us with 'timestep too small'
+   at the npn. Fix: the clock deck sets .nodeset v(vdd12)=1.2, and only the DAC's devices are merged.
+
+Wire loads in the generator's schematic
+   The estimated wire loads (cparasitic) in caltide_tcgen failed LVS, which refuses ideal elements. Fix: they were
+   removed once the extraction gave the wiring (2.9 pF in all).
+
+Guard rings repainted the wells
+   Each guard ring repaints the well inside it, so the order n-well then outer p-tap ring turned the pairs' n-tap
+   ring into p+, and LU.a flagged all 18 pair devices. Fix: rings are drawn from the outside in, each n-well
+   before its own ring.
+
+Metal areas under the minimum
+   M2.d failed on the 0.5 um rppd heads (0.133 um2 of Metal2), and M3.d and M4.d on the 0.3 um via pads under the
+   MIM. Fix: a 0.4 x 0.4 um Metal2 patch on every head and 0.4 um pads.
+
+Resistors without EXTBlock
+   Magic's GDS carries no EXTBlock (111/0) on rppd, so LVS did not see the resistors as devices. Fix: a KLayout
+   step adds the layer over each resistor body.
+
+MIM larger than Magic's generator
+   Magic's cap_cmim generator clamps w and l at 30 um, so the 32 um capacitor is drawn as four 16 um squares with
+   their plates joined in Metal5 and TopMetal1.
+
+Risers crossing in a shared channel
+   Where two rows share a routing channel, risers from above and from below met at the same x (VSS and VDD12,
+   then share_c and REFGATE). Fix: separate tracks for risers from each side.
+
+Magic waiting on its input
+   Magic in batch waits on stdin after a script error. Fix: make layout feeds it /dev/null and checks for the
+   summary line.
+
+Area row alone in the generator's configuration
+   The spec check of a configuration of kind analog refuses one whose only binding row is an area ('no binding
+   row is measured by a bench'). Fix: the bench tcgen_alone measures I_COMP per volt of swing against
+   temperature on the generator alone, with row tcgen_shape_hot, and the area is a goal.

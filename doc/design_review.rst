@@ -5,8 +5,9 @@ The plan of the macro was reviewed before design work by reviewers who had no pa
 cases by hand on the kit's model cards and found the faults below. A second review of the plan, also by reading
 alone, added cases S1 to S3. The first cut was then reviewed from its netlists, benches and CI records, with the
 ring and rbias run alone at a fixed tail current, and the plan was changed (R9 to R16). One reviewer read the
-changed plan and added R17 to R20. Each row gives the failing case, its severity, the fix, and the test or run that
-covers it. A run named here is a bench of signoff/caltide.toml unless it says otherwise.
+changed plan and added R17 to R20. R21 came from the whole-macro runs at the corners. Each row gives the failing
+case, its severity, the fix, and the test or run that covers it. A run named here is a bench of
+signoff/caltide.toml unless it says otherwise.
 
 First review
 ------------
@@ -133,7 +134,7 @@ Review of the first cut and of the changed plan
    * - R11
      - A step of 0.6% lets the nearer code lie 0.31% from 12 MHz.
      - medium
-     - B = 182, so a step is at most 0.5495% of f.
+     - B = 182, so a step is at most 0.5495% of f. R21 later set B to 185.
      - trimdac bench, rows trim_step, trim_dnl and trim_monotonic. The clock bench prints step_down_pct and
        step_up_pct.
    * - R12
@@ -154,8 +155,8 @@ Review of the first cut and of the changed plan
      - The bits' gates are switched, so no switch carries current (at most 0.02 mV). Bits are repeated unit
        instances. The base and the input diode are one device each with fingers, because their errors only move
        B and the gain, which the trim removes.
-     - trimdac bench over all 128 codes at the three corners and at -40 and 125 C. Its mismatch samples were
-       not run and are listed in signoff/pending.
+     - trimdac bench over all 128 codes at the three corners and at -40 and 125 C, and five fixed-seed mismatch
+       samples at tt (row trim_step_mismatch).
    * - R15
      - The record of what the pairs do compares two operating points.
      - medium
@@ -187,6 +188,15 @@ Review of the first cut and of the changed plan
      - high
      - The model solves the loop through the swing.
      - Not built yet: the model and model_agreement are listed in signoff/pending.
+   * - R21
+     - A linear DAC at a largest step of 0.55% has a range of 1.698, while f at code 64 spreads by 1.697 over the
+       corners and follows the DAC's ratio to a power of about 0.95, so fast_hot gave 12.359 MHz at code 0.
+     - high
+     - trim6 scales the input diode (260 or 193 fingers) instead of switching 64 units, so the range is 1.81 at
+       a largest step of 1/185 (B = 185).
+     - trimdac bench (rows trim_step, trim_step_mismatch over five samples, trim_dnl, trim_monotonic) and
+       freq_trimmed in the clock bench at every corner. Found in the whole-macro runs, and the change has had no
+       review apart from the design work.
 
 Cases that held
 ---------------

@@ -43,3 +43,99 @@ def test_without_pairs_needs_all_three(tmp_path):
     netlist.write_text(GENERATOR.replace("XMSB3_1 ICOMP db3", "XMSB9_1 ICOMP db9"))
     with pytest.raises(measure.MeasureError, match="of the three"):
         clock.without_pairs(netlist, tmp_path)
+
+
+DAC = """.subckt caltide_trimdac VDD12 VSS ICOMP IREF trim0 trim1 trim2 trim3 trim4 trim5 trim6
+XMU1_1 IREF gate1 VDD12 VDD12 sg13_lv_pmos w=0.7u l=14u ng=1 m=1
+XMU1_2 IREF gate1 VDD12 VDD12 sg13_lv_pmos w=0.7u l=14u ng=1 m=1
+XMU0_1 IREF gate0 VDD12 VDD12 sg13_lv_pmos w=0.7u l=14u ng=1 m=1
+XCWO IREF VSS cparasitic C=30f
+.ends
+"""
+
+
+def test_merged_units_joins_identical_devices_of_the_dac(tmp_path):
+    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
+    netlist.write_text(GENERATOR + DAC)
+    header.write_text(".lib models/cornerMOSlv.lib mos_tt\n")
+    text = pathlib.Path(clock.merged_units(netlist, header, tmp_path)).read_text()
+    assert "XMU1_1 IREF gate1 VDD12 VDD12 sg13_lv_pmos w=0.7u l=14u ng=1 m=2" in text
+    assert "XMU1_2" not in text
+    assert "XMU0_1 IREF gate0 VDD12 VDD12 sg13_lv_pmos w=0.7u l=14u ng=1 m=1" in text
+    assert "XCWO IREF VSS cparasitic C=30f" in text
+
+
+def test_merged_units_leaves_the_generator_as_drawn(tmp_path):
+    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
+    netlist.write_text(GENERATOR + DAC)
+    header.write_text(".lib models/cornerMOSlv.lib mos_ff\n")
+    text = pathlib.Path(clock.merged_units(netlist, header, tmp_path)).read_text()
+    assert "XMSB1_2 ICOMP db1 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=1" in text
+    assert text.count("m=2") == 1
+
+
+def test_merged_units_keeps_every_unit_under_mismatch(tmp_path):
+    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
+    netlist.write_text(GENERATOR + DAC)
+    header.write_text(".lib models/cornerMOSlv.lib mos_tt_mismatch\n")
+    assert clock.merged_units(netlist, header, tmp_path) == netlist
+
+
+class Runs:
+    """Stands in for ngspice: each call takes the next outcome and records its record length and step limit."""
+
+    def __init__(self, outcomes):
+        self.outcomes, self.calls = list(outcomes), []
+
+    def __call__(self, folder, code, temperature, supply, stop, step_limit):
+        self.calls.append((stop, step_limit))
+        outcome = self.outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        (folder / "clock.txt").write_text((CASES / "point_12mhz.txt").read_text())
+        return measure.Clock(12e6, 0.5, 1e-6, 2e-6, 1e-6)
+
+
+def bench_with(tmp_path, outcomes):
+    bench = clock.Bench.__new__(clock.Bench)
+    bench.folder, bench.done, bench.cpu = tmp_path, {}, {}
+    bench.run = Runs(outcomes)
+    (tmp_path / "code5_27C_3.3V").mkdir()
+    return bench
+
+
+def test_a_stalled_point_runs_once_more_with_another_step_limit(tmp_path):
+    bench = bench_with(tmp_path, [measure.Stalled("timestep too small"), None])
+    clock_found, _ = bench.point(5, 27.0, 3.3)
+    assert clock_found.frequency == 12e6
+    assert bench.run.calls == [(clock.STOP, clock.STEP_LIMIT), (clock.STOP, clock.RETRY_STEP_LIMIT)]
+
+
+def test_a_point_that_stalls_twice_fails(tmp_path):
+    bench = bench_with(tmp_path, [measure.Stalled("first"), measure.Stalled("second"), None])
+    with pytest.raises(measure.Stalled, match="second"):
+        bench.point(5, 27.0, 3.3)
+
+
+def test_an_unsettled_point_runs_once_more_for_longer(tmp_path):
+    bench = bench_with(tmp_path, [measure.NotSettled("few edges"), None])
+    bench.point(5, 27.0, 3.3)
+    assert bench.run.calls == [(clock.STOP, clock.STEP_LIMIT), (clock.LONG_STOP, clock.STEP_LIMIT)]
+
+
+def test_other_failures_are_not_run_again(tmp_path):
+    bench = bench_with(tmp_path, [measure.MeasureError("runt"), None])
+    with pytest.raises(measure.MeasureError, match="runt"):
+        bench.point(5, 27.0, 3.3)
+    assert len(bench.run.calls) == 1
+
+
+@pytest.mark.parametrize("line, expected", [
+    ("X2 VSS VSS VSS VSS sg13_lv_nmos ad=0.68p w=2u l=10u pre_layout=0", True),
+    ("X9 VSS VSS VSS rppd l=20u w=1u", True),
+    ("X0 VSS db2 db2 VSS sg13_lv_nmos ad=0.68p w=2u l=10u", False),
+    ("X7 lad3 lad4 VSS rppd l=20u w=1u", False),
+    ("C12 VSS VSS 1f", False),
+])
+def test_shorted_finds_devices_with_every_terminal_on_one_net(line, expected):
+    assert clock.shorted(line) is expected

@@ -93,3 +93,27 @@ def test_deviation_of_nothing_fails():
         measure.deviation([], 12e6)
     with pytest.raises(measure.MeasureError):
         measure.deviation([(27, 12e6)], 0.0)
+
+
+@pytest.mark.parametrize("name", ["clock_truncated.txt", "clock_drifting.txt"])
+def test_a_record_too_short_to_settle_may_run_longer(name):
+    with pytest.raises(measure.NotSettled):
+        measure.clock_of_file(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["clock_runt_late.txt", "clock_garbled.txt"])
+def test_a_runt_or_garbled_record_is_no_reason_to_run_longer(name):
+    with pytest.raises(measure.MeasureError) as raised:
+        measure.clock_of_file(CASES / name)
+    assert not isinstance(raised.value, measure.NotSettled)
+
+
+def test_a_stalled_transient_is_told_apart_from_other_aborts(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 7.7e-07\ntran simulation(s) aborted\n")
+    with pytest.raises(measure.Stalled):
+        measure.check_log(log)
+    log.write_text("Error: no such vector v(clk)\n")
+    with pytest.raises(measure.MeasureError) as raised:
+        measure.check_log(log)
+    assert not isinstance(raised.value, measure.Stalled)

@@ -138,3 +138,28 @@ C {lab_pin.sym} 200 1030 0 0 {name=l_136 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 400 970 0 0 {name=l_138 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 400 1030 0 0 {name=l_139 sig_type=std_logic lab=VSS}
+T {ramp boost} 0 1140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M22 w=0.5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l_142 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 20 1230 0 0 {name=l_143 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} -20 1200 0 1 {name=l_144 sig_type=std_logic lab=pbp}
+C {lab_pin.sym} 20 1200 0 0 {name=l_145 sig_type=std_logic lab=VDDH}
+T {1/32 of M3, so ramps slower than
+about 0.08 V/us get no boost} -40 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1200 0 0 {name=M23 w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 0 {name=l_147 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 220 1230 0 0 {name=l_148 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 180 1200 0 1 {name=l_149 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 220 1200 0 0 {name=l_150 sig_type=std_logic lab=VDDH}
+T {one finger of M24} 160 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=M24 w=12u l=1u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l_152 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 420 1230 0 0 {name=l_153 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 380 1200 0 1 {name=l_154 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 420 1200 0 0 {name=l_155 sig_type=std_logic lab=VDDH}
+T {6 x C6 = 1.25 x C1, the current that
+C1 needs while pg follows VDDH} 360 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=C6 model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 0 {name=l_157 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 600 1230 0 0 {name=l_158 sig_type=std_logic lab=VSS}
+T {1.54 pF} 560 1250 0 0 0.2 0.2 {}

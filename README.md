@@ -9,7 +9,9 @@ generator takes its reference current from that swing, I_0 = V_SW / R_0, so the 
 f = M(code) c(T) / (k R_0 C_NODE). The shape c(T) is cubic in temperature: the V_BE of a diode-connected npn13G2,
 halved by an rppd divider, is compared with three staggered taps of an rppd ladder by three PMOS differential
 pairs, whose branch currents are summed with a share of I_0 into I_COMP. A 7-bit static trim DAC scales I_COMP by
-M(code) = (182 + code) / 246 for a one-point trim at 27 C and 3.3 V.
+M(code) for a one-point trim at 27 C and 3.3 V: the six low bits switch units beside a base of 185, and trim6
+scales the input diode, so M = (185 + code) / 260 for codes 0 to 63 and M = (121 + code) / 193 for codes 64 to
+127. Every step is at most 1/185 of the current, and the range of 1.81 covers the process corners.
 
 ```
  VDDH --+--[ldo]-- VDD12 --+----------------+-----------------+-------------+
