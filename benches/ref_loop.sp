@@ -43,6 +43,9 @@ xr0copy8 r0copy7 r0copy8 0 rppd w=1u l=21.4u m=1 b=0
 xr0copy9 r0copy8 r0copy9 0 rppd w=1u l=21.4u m=1 b=0
 xr0copy10 r0copy9 0 0 rppd w=1u l=21.4u m=1 b=0
 
+* the operating point of the bias core with the extracted generator can fail to converge from zero; the rail is known
+.nodeset v(vdd12)=1.2
+
 .control
 set num_threads=1
 foreach celsius -40 27 125

@@ -319,3 +319,38 @@ Area row alone in the generator's configuration
    The spec check of a configuration of kind analog refuses one whose only binding row is an area ('no binding
    row is measured by a bench'). Fix: the bench tcgen_alone measures I_COMP per volt of swing against
    temperature on the generator alone, with row tcgen_shape_hot, and the area is a goal.
+
+Benches that probed the generator's devices
+   ref_release, bias_ramp and ref_loop read R_0 through its device (@n.xgen.xr0.nr1[r_dc]) and ref_loop read the
+   OTA tail and the start-up devices, and every one failed on the extracted generator, whose devices carry no
+   schematic names. Fix: each bench holds a copy of R_0 as drawn (ten rppd segments of 21.4 um) across 0.6 V and
+   reads I_0 from VDD12 - V(vr0) over it. ref_loop prints the OTA tail's drain-source voltage from its nets and no
+   longer prints the start-up devices' current.
+
+npn stalled in the extracted generator
+   Magic's extraction drops the npn's selft=0, and the clock bench at fast_hot, code 127 stopped with 'timestep
+   too small' at the npn. Fix: make layout puts selft=0 back into the extraction that the benches simulate. A
+   point at fast_hot, code 127 still stalled once at 0.78 us with it, and passed with any other step limit, a 1 pF
+   capacitor on the npn or another gmin, so the clock bench runs a stalled point once more with a step limit of
+   0.7 ns, and a second stall fails it.
+
+Reference loop lost its operating point
+   In the CI run on a clean clone ref_loop's operating point at slow_cold and fast_hot failed after the transient
+   fallback at some temperatures, with the extracted generator and the regulator's ramp boost. Fix: the deck sets
+   .nodeset v(vdd12)=1.2, as the clock deck does; ref_loop then passes at both corners (least 47.2 degrees).
+
+Real-number model
+-----------------
+
+Model 0.40% off at fast_hot
+   The model bench agrees with the whole macro within 0.08% at tt and 0.05% at slow_cold, but at fast_hot it reads
+   0.38 to 0.40% low at all three temperatures. The offset is uniform, so it sits in the working point or the ring
+   rather than in the interpolation over temperature. The ring's block run takes its tail from an ideal source and
+   VDD12 from a source through 2 Ohm, where the macro has the DAC and the regulator, and at 125 C the tail (22.6 uA)
+   lies under the ring grid's lowest point. A macro point that records I_REF and the swing would tell the two
+   apart. It has not been run, and model_agreement stays open at fast_hot.
+
+Planted tap move not caught
+   Moving the tap vr1 one segment up raises the model's drift at tt from about 0.5% to 0.91%, under the 1.0% of
+   model_drift_typical, and the other one-segment moves of vr1 to vr3 moved it less. The fault stays in as a
+   listed miss.

@@ -130,7 +130,8 @@ Review of the first cut and of the changed plan
      - high
      - With the swing reference f spreads as R_0, C_NODE and k only. The crossings run from a configuration
        outside signoff/.
-     - make crossings (crossings/caltide_crossings.toml). Not run yet, listed in signoff/pending.
+     - make crossings (crossings/caltide_crossings.toml, runs/crossings.txt): the trim reaches 12 MHz at all three
+       crossings (codes 37, 86 and 4). Its ref_release runs and one ring_law run failed, as signoff/pending lists.
    * - R11
      - A step of 0.6% lets the nearer code lie 0.31% from 12 MHz.
      - medium
@@ -161,18 +162,19 @@ Review of the first cut and of the changed plan
      - The record of what the pairs do compares two operating points.
      - medium
      - The record without the pairs must scale I_0's share so that I_COMP at 27 C is equal.
-     - Not built for the new generator, listed in signoff/pending.
+     - Not built for the new generator or its extraction, listed in signoff/pending.
    * - R16
      - CI already takes 158 CPU-minutes before faults, layout and model.
      - medium
-     - The whole-macro transient runs 4 us, and .ci/run prints its CPU time.
+     - The whole-macro transient runs 3 us with the trim DAC's units merged where no mismatch runs, the clock
+       bench prints point_cpu_s, and .ci/run prints its CPU time.
      - .ci/run's closing line.
    * - R17
      - The replica OTA's NMOS input has no headroom once its inputs sit at VBP.
      - high
      - PMOS input pairs in the replica OTA and in the generator's OTA.
      - bias_loop prints the ring, replica and OTA tail headroom at codes 0 and 127 and at -40 and 125 C.
-       ref_loop prints the generator OTA's tail headroom.
+       ref_loop prints the generator OTA tail's drain-source voltage, as the extracted generator names no devices.
    * - R18
      - With code 64 at 12.000 MHz slow_cold cannot reach 11.964 MHz.
      - high
@@ -187,7 +189,8 @@ Review of the first cut and of the changed plan
      - A model that takes I_COMP from temperature alone misses the loop through the swing.
      - high
      - The model solves the loop through the swing.
-     - Not built yet: the model and model_agreement are listed in signoff/pending.
+     - The model bench (row model_agreement) and model_drift (row model_drift_typical). model_agreement misses at
+       fast_hot, as signoff/pending lists.
    * - R21
      - A linear DAC at a largest step of 0.55% has a range of 1.698, while f at code 64 spreads by 1.697 over the
        corners and follows the DAC's ratio to a power of about 0.95, so fast_hot gave 12.359 MHz at code 0.

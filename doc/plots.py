@@ -82,7 +82,7 @@ def trim(points, curves, path):
 
 def startup(path):
     rows = [[float(word) for word in line.split()] for line in (RUNS / "startup_tt.txt").read_text().splitlines()
-            if line and not line.startswith(("#", "Written"))]
+            if re.match(r"[-+\d.]+(e[-+]\d+)?\s", line)]
     if not rows:
         sys.exit("runs/startup_tt.txt holds no waveform")
     time, clk, vdd12, vddh = zip(*rows)
