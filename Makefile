@@ -69,19 +69,19 @@ pending:
 
 test: netlists unit signoff pending
 
-clock: netlists
+clock: netlists layout
 	signoff sim signoff/caltide.toml clock --corner tt
 
-model: netlists
+model: netlists layout
 	signoff sim signoff/caltide.toml model --corner tt
 
 # records of longer runs, failures included
-record: netlists
+record: netlists layout
 	-signoff run signoff/caltide.toml
 	{ echo "Written by make record: build/signoff/caltide/spec/table.md of signoff run signoff/caltide.toml."; echo; \
 	  cat build/signoff/caltide/spec/table.md; } > runs/signoff_table.md
 
-compensation: netlists
+compensation: netlists layout
 	signoff sim signoff/caltide.toml clock --corner tt --out build/signoff/compensation.clock > build/compensation.clock.txt 2>&1 & \
 	signoff sim signoff/caltide.toml uncompensated --corner tt --out build/signoff/compensation.uncompensated > build/compensation.uncompensated.txt 2>&1; \
 	wait
@@ -95,7 +95,7 @@ runs/compensation_tt.txt: build/compensation.clock.txt build/compensation.uncomp
 	  $(PYTHON) -m caltide.summary build/signoff/compensation.clock/spec/clock/tt \
 	    build/signoff/compensation.uncompensated/spec/uncompensated/tt; } | sed 's#$(CURDIR)/##g' > $@
 
-ring-law: netlists
+ring-law: netlists layout
 	{ echo "Written by make ring-law: signoff sim of the bench ring_law at each corner."; \
 	  for corner in tt slow_cold fast_hot; do \
 	    signoff sim signoff/caltide.toml ring_law --corner $$corner --out build/signoff/ring_law.$$corner; \
@@ -107,7 +107,7 @@ ring-law: netlists
 
 # the model's trim curve, temperature curve and trim search at every code, each corner from its own block runs
 MODEL_RECORDS := trim_curve temperature_curve trim_search
-model-records: netlists
+model-records: netlists layout
 	{ echo "Written by make model-records: signoff sim of the bench model_records (python3 -m caltide.model --records) at each corner."; \
 	  for corner in tt slow_cold fast_hot; do \
 	    signoff sim signoff/caltide.toml model_records --corner $$corner --out build/signoff/model_records.$$corner; \
@@ -121,7 +121,7 @@ model-records: netlists
 	done
 
 # the model's drift with the generator of each of 30 mismatch samples, at tt
-model-samples: netlists
+model-samples: netlists layout
 	{ echo "Written by make model-samples: signoff sim of the bench model_samples at tt"; \
 	  echo "(python3 -m caltide.model --generator-samples 30), then its samples.txt."; echo; \
 	  signoff sim signoff/caltide.toml model_samples --corner tt --out build/signoff/model_samples.tt; echo; \

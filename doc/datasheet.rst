@@ -206,7 +206,7 @@ Trim
      - 0.395% / 0.400%
      - 0.503% / 0.497%
 
-The trim DAC alone (trimdac bench, DC over all 128 codes on a fixed I_COMP) steps by at most 0.540% of I_REF at
+The trim DAC alone (trimdac bench, DC over all 128 codes on a fixed I_COMP) steps by at most 0.541% of I_REF at
 every corner and at -40 and 125 C, with DNL under 0.02 LSB of its half and no reversal. Over five fixed-seed
 mismatch samples at tt its largest step is 0.539 to 0.553%.
 
@@ -215,7 +215,8 @@ mismatch samples at tt its largest step is 0.539 to 0.553%.
 Supply, current, duty cycle and start-up
 ----------------------------------------
 
-See the table of the signoff run in runs/signoff_table.md for the run that made the figures below.
+From the signoff run that .ci/run made on a clean clone, whose table is kept in runs/signoff_table.md, and the
+clock points in runs/clock_corners.txt. Transistors with the extracted generator.
 
 .. list-table::
    :header-rows: 1
@@ -225,19 +226,19 @@ See the table of the signoff run in runs/signoff_table.md for the run that made 
      - Value
      - Limit
    * - Frequency change over VDDH 3.0 to 3.6 V, code 64
-     - SUPPLY
+     - 0.0019% at worst (slow_cold)
      - 0.2%
    * - Current from VDDH, 27 C, trimmed, tt
      - 0.435 mA
      - 1.0 mA
    * - Duty cycle, every point of the drift sweep
-     - 50.02 to 50.11%
+     - 50.02 to 50.10%
      - 47 to 53%
    * - Start-up, VDDH at 90% to CLK within 1%
-     - STARTUP
+     - 0.93 to 2.87 us (2.87 us at slow_cold)
      - 20 us
    * - Highest VDD12 at power-up, whole macro
-     - PEAK
+     - 1.2004 to 1.2013 V
      - 1.32 V
 
 .. image:: startup.png
@@ -253,10 +254,10 @@ Compensation generator
      - Value
      - Source
    * - Pair offset sigma, 30 fixed-seed samples, tt
-     - OFFSETS
+     - 1.09, 0.88 and 0.86 mV (limit 2.0 mV)
      - offset bench, extracted generator
    * - I_COMP per volt of swing at 125 C against 25 C
-     - SHAPE
+     - -9.73 to -10.01% over the three corners (row -10.7 to -8.7%)
      - tcgen_alone, extracted generator
    * - Area of the drawn generator
      - 25,731 um2 (about 250 x 103 um)
@@ -265,7 +266,8 @@ Compensation generator
 The generator is drawn by layout/caltide_tcgen.tcl. Each pair is in common centroid with dummies inside its own
 n-tap and p-tap rings, each pair's NMOS loads are interleaved with dummies, the divider halves are interdigitated
 and the ladder has a dummy at each end. The REFGATE mirror, the PMOS bias mirror and the pairs' shared pool of
-output units are not in common centroid. The layout passes the kit's DRC and matches its schematic in LVS.
+output units are not in common centroid. The layout passes the kit's DRC and matches its schematic in LVS. The
+other blocks are not drawn, so the macro's own area (budgeted at 0.06 mm2) is not known yet.
 
 .. image:: caltide_tcgen_layout.png
 
@@ -277,4 +279,35 @@ parameter file that the model bench writes from block runs at the same corner (t
 temperature per volt of swing, the ring's frequency and swing against tail current, VDD12 and temperature, the
 DAC's ratio at every code, and VDD12 against VDDH), solves the loop through the swing by a few fixed-point steps,
 and toggles CLK every half period. Against the whole transistor macro at -40, 27 and 125 C at the model's own
-trim code it agrees within MODEL.
+trim code it agrees within 0.073% at tt and 0.044% at slow_cold, and misses the 0.3% at fast_hot with 0.40 to
+0.43% at every temperature (model bench, runs/signoff_table.md). The model's own drift follows the transistors'
+(0.56% at tt, 0.31% at slow_cold and 2.42% at fast_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 20 20 20
+
+   * - Corner
+     - Model code
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 67
+     - -0.073%
+     - -0.058%
+     - -0.045%
+   * - slow_cold
+     - 123
+     - -0.033%
+     - -0.044%
+     - -0.018%
+   * - fast_hot
+     - 4
+     - -0.413%
+     - -0.432%
+     - -0.404%
+
+The model's records (make model-records, make model-samples: the 128-code curve, the temperature curve in 5 C
+steps, the trim search at every code and the drift over 30 mismatch samples of the generator) are kept in runs/,
+but were made before the trim DAC took its final form, as signoff/pending says.

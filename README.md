@@ -32,36 +32,35 @@ scales the input diode, so M = (185 + code) / 260 for codes 0 to 63 and M = (121
 
 ## Results
 
-Every figure below comes from the transistor schematics of all six blocks, with estimated wire loads (no block
-is drawn yet, so nothing comes from an extracted layout or from the model). Unless a row says otherwise it comes
-from the signoff run that .ci/run made on a clean clone on 2026-12-23, whose table is kept in
-runs/signoff_table.md. The clock bench's points at the three corners are listed in runs/clock_corners.txt.
+The figures below come from ngspice on the transistor schematics of the ldo, trim DAC, replica bias, ring and
+converter, with estimated wire loads between blocks, and on the compensation generator as drawn and extracted
+(layout/caltide_tcgen.tcl, capacitance only). Unless a row says otherwise they come from the signoff run that
+.ci/run made on a clean clone on 2026-12-23, whose table is kept in runs/signoff_table.md. The clock bench's
+points at the three corners are listed in runs/clock_corners.txt. doc/datasheet.rst gives the conditions.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Frequency after trim at 27 C, 3.3 V | 11.964 to 12.036 MHz | 12.018 (code 54) | 11.999 (code 125) | 12.359 (code 0) | missed at fast_hot |
-| Drift over -40 to 125 C after trim | 1.0% at tt, 1.5% at every corner | 0.49% | 0.22% | 2.12% | missed at fast_hot |
-| Drift, stretch | 0.4% at tt | 0.49% | | | missed (stretch) |
-| Trim span, code 0 and code 127 against code 64 | -24% and +24% | -24.91%, +24.56% | -24.93%, +24.56% | -24.86%, +24.49% | met |
-| Largest trim DAC step, all 128 codes (DC) | 0.55% | 0.5491% | 0.5491% | 0.5495% | met |
-| Frequency change over VDDH 3.0 to 3.6 V, code 64 | 0.2% | | | 0.0017% at worst | met |
+| Frequency after trim at 27 C, 3.3 V | 11.964 to 12.036 MHz | 11.970 (code 66) | 12.002 (code 123) | 12.026 (code 4) | met |
+| Drift over -40 to 125 C after trim | 1.0% at tt, 1.5% at every corner | 0.56% | 0.29% | 2.39% | missed at fast_hot |
+| Drift, stretch | 0.4% at tt | 0.56% | | | missed (stretch) |
+| Trim span, code 0 and code 127 against code 64 | -24% and +24% | -24.34%, +32.64% | -24.32%, +32.69% | -24.34%, +32.50% | met |
+| Largest trim DAC step, all 128 codes (DC) | 0.55% | 0.540% | 0.540% | 0.541% | met |
+| Largest trim DAC step, 5 mismatch samples | 0.6% | 0.539 to 0.553% | | | met |
+| Frequency change over VDDH 3.0 to 3.6 V, code 64 | 0.2% | | | 0.0019% at worst | met |
 | Duty cycle over the drift sweep | 47 to 53% | | | 50.02 to 50.10% | met |
-| Current from VDDH, 27 C, trimmed | 1.0 mA | 0.438 mA | | | met |
-| Compensation-pair offset sigma, 30 samples | 2.0 mV | 1.05, 1.05, 1.21 mV | | | met |
-| Loop phase margin, ldo, replica bias, reference | 45 degrees | | | | met, least 53.0 degrees (replica bias, fast_hot) |
-| Loop gain margin, ldo, replica bias, reference | 10 dB | | | | met, least 10.8 dB (replica bias, slow_cold) |
-| Start-up, VDDH at 90% to CLK within 1% | 20 us | | | 5.67 us at worst | met |
-| Highest VDD12 at power-up, whole macro | 1.32 V | 1.284 V | 1.372 V | 1.297 V | missed at slow_cold |
-| Model against transistors | 0.3% | | | | open, the model is not built |
+| Current from VDDH, 27 C, trimmed | 1.0 mA | 0.435 mA | | | met |
+| Compensation-pair offset sigma, 30 samples, extracted generator | 2.0 mV | 1.09, 0.88, 0.86 mV | | | met |
+| Loop phase margin, ldo, replica bias, reference | 45 degrees | | | | met, least 47.2 degrees (reference, fast_hot) |
+| Loop gain margin, ldo, replica bias, reference | 10 dB | | | | met, least 10.7 dB (replica bias, slow_cold) |
+| Start-up, VDDH at 90% to CLK within 1% | 20 us | | | 2.87 us at worst | met |
+| Highest VDD12 at power-up, whole macro | 1.32 V | 1.2004 V | | 1.2013 V at worst | met |
+| Model against transistors, -40, 27 and 125 C | 0.3% | 0.073% | 0.044% | 0.432% | missed at fast_hot |
+| Area of the drawn generator | | 25,731 um2 | | | drawn, DRC and LVS clean |
 
-The trimmed clock at tt stays within +0.49% and -0.23% of its 27 C frequency from -40 to 125 C, and at slow_cold
-within +0.22% and -0.18%. At fast_hot the whole range of the trim DAC is used: code 0 still gives 12.359 MHz,
-because the spread of f at code 64 over the corners (9.694 to 16.448 MHz) is larger than the DAC's usable range,
-and the drift there rises to +2.12% at 125 C. At slow_cold VDD12 overshoots to 1.372 V on a 5 us power-up ramp,
-because the bias core now starts after the rail is up and the regulator sees a light load until then. The three
-are listed in signoff/pending with their causes.
-
-Open items, with their reasons, are listed in signoff/pending.
+The trimmed clock at tt stays within +0.56% and -0.19% of its 27 C frequency from -40 to 125 C, and at slow_cold
+within +0.29% and -0.16%. At fast_hot the part trims near code 4, where the ring's tail current is lowest, and its
+frequency rises by 2% between 100 and 125 C. The model agrees within 0.08% at tt and slow_cold and reads 0.4% low
+at fast_hot. Every open item, with its reason and best figure, is listed in signoff/pending.
 
 ## Running it
 
@@ -73,21 +72,27 @@ make clock
 make test
 ```
 
-`make clock` netlists the schematics and runs the whole clock at the typical corner: the trim search at 27 C and
-3.3 V, then the trimmed code from -40 to 125 C, printing the trimmed frequency (`freq_mhz`) and the drift
-(`drift_pct`). It runs 13 to 15 whole-macro points of 4 us, up to four at a time, and takes about 10 minutes on
-8 cores. Each point keeps its deck, log and waveform in its own folder under build/signoff/caltide/spec/clock/tt/.
+`make clock` netlists the schematics, draws and extracts the generator, and runs the whole clock at the typical
+corner: the trim search at 27 C and 3.3 V, then the trimmed code from -40 to 125 C, printing the trimmed
+frequency (`freq_mhz`), the drift (`drift_pct`) and the CPU time of its longest point (`point_cpu_s`). It runs 13
+to 16 whole-macro points of 3 us (a point that does not settle in time runs again for 4.5 us), up to four at a
+time, and takes about 10 minutes on 8 cores. Each point keeps its deck, log and waveform in its own folder under build/signoff/caltide/spec/clock/tt/.
 One bench at one corner runs as `signoff sim signoff/caltide.toml BENCH --corner tt` (corners tt, slow_cold and
 fast_hot). `make test` installs pytest where it is missing, builds everything from source, runs the tests of the
 measurement code and `signoff run` on each configuration in signoff/, and prints signoff/pending. CI runs
-`.ci/run`, which installs what it needs, calls `make test` and prints its wall and CPU time (17 minutes and 116
-CPU-minutes on 8 cores for the run kept in runs/signoff_table.md). Longer records are
-make targets: `make ring-law` (ring and rbias at a fixed tail current over temperature, runs/ring_law.txt),
+`.ci/run`, which installs what it needs, calls `make test` and prints its wall and CPU time (29 minutes and 205
+CPU-minutes on 8 cores for the run kept in runs/signoff_table.md, over the budget of 150, as signoff/pending
+says). `make layout` draws the generator with Magic
+and extracts it, and `signoff run signoff/caltide_tcgen.toml` checks it alone (DRC, LVS, the bench tcgen_alone).
+The real-number model is model/caltide.sv; `make model-test` runs its Icarus testbench and `make model` its bench
+at tt. Longer records are make targets: `make model-records` and `make model-samples` (runs/model_*.txt),
+`make startup-record` and `make plots` (the datasheet's plots in doc/, from the records), `make ring-law` (ring and rbias at a fixed tail current over temperature, runs/ring_law.txt),
 `make crossings` (each block's short bench and the clock at the crossings of transistors against passives, from
 crossings/caltide_crossings.toml, which CI does not run), `make compensation` and `make record` (the table of a
 whole `signoff run`).
 
-The project needs `signoff`, the sign-off tool installed on these machines. It judges every row of
+The project needs `signoff`, the sign-off tool installed on these machines, and xschem, ngspice, Magic, KLayout's
+Python module and Icarus Verilog from the machine image; `make plots` installs matplotlib where it is missing. It judges every row of
 signoff/caltide.limits.toml (an equal copy of the locked limits) and the project's own rows in
 signoff/caltide.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every failure stands
 in signoff/pending, with its reason.
@@ -99,9 +104,11 @@ in signoff/pending, with its reason.
 | xschem/ | leaf schematics: caltide_ldo, caltide_tcgen, caltide_trimdac, caltide_rbias, caltide_ring, caltide_d2s |
 | spice/ | the hand-written top level, caltide |
 | benches/ | ngspice decks, and the circuit that the clock bench places around the macro |
-| caltide/ | the measurement code: frequency, duty cycle, deviation, start-up time and the trim search |
+| caltide/ | the measurement code (frequency, duty cycle, deviation, start-up time, trim search) and the model bench |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, run by make crossings and never by CI |
-| doc/ | design review, design notes |
+| layout/ | the Magic Tcl script of the drawn generator, and the KLayout steps that finish its GDS and its picture |
+| model/ | the real-number model in SystemVerilog, its driver and its testbench |
+| doc/ | datasheet and its plots, design review, design notes |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/, and planted faults in tests/faults/ |
 | runs/ | records of the runs that figures name |
