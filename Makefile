@@ -53,7 +53,7 @@ unit: model-test
 
 # the real-number model's testbench, on the case that tests/cases/make_model_case.py writes
 model-test: | build/model
-	iverilog -g2012 -Wall -o build/model/caltide_tb.vvp model/caltide.sv model/caltide_tb.sv
+	iverilog -g2012 -Wall -I model -o build/model/caltide_tb.vvp model/caltide.sv model/caltide_tb.sv
 	vvp -n build/model/caltide_tb.vvp +caltide_params=tests/cases/model_case.par \
 	  +expected=tests/cases/model_case_expected.txt > build/model/caltide_tb.log 2>&1; \
 	  status=$$?; cat build/model/caltide_tb.log; [ $$status -eq 0 ] && grep -q '^caltide_tb: PASS' build/model/caltide_tb.log

@@ -1,11 +1,15 @@
-* caltide model block run: trim dac on a fixed I_COMP, loaded by the replica bias, every code in one sweep
+* caltide model block run: trim dac fed by the generator at a fixed swing, loaded by the replica bias, every code
+* in one sweep. The dac's input diode is 260 fingers below code 64 and 193 above, so I_COMP's node sits at another
+* voltage in each half, and the generator's output units, which have no cascode, give another current there
 
 vddh vddh 0 {vddh}
 vbandgap bandgap 0 {vbg}
 rbandgap bandgap vbg 10k
 xldo vddh vbg vdd12 vdd12 0 caltide_ldo
 
-icomp icomp 0 {icomp}
+vswing vdd12 vbp_held {swing}
+xgen vdd12 0 icomp vbp_held ref ref caltide_tcgen
+xwire_icomp icomp 0 cparasitic c=10f
 vcomp icomp_dac icomp 0
 xdac vdd12 0 icomp_dac iref_dac trim0 trim1 trim2 trim3 trim4 trim5 trim6 caltide_trimdac
 vref iref_dac vbn 0
@@ -31,3 +35,6 @@ rcode3 code3 trim3 1k
 rcode4 code4 trim4 1k
 rcode5 code5 trim5 1k
 rcode6 code6 trim6 1k
+
+* the operating point at 27 C can fail to converge from zero with the generator in place; the rail is known
+.nodeset v(vdd12)=1.2

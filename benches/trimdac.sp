@@ -46,7 +46,7 @@ foreach pass 1 2 3
     option temp=125
     set suffix = "_hot"
   end
-  dc vcount 0 127 0.125
+  dc vcount 0 127 0.25
 
   * a gate line of a bit that is off sits at vdd12 and is left out; trim6's line is on while the bit is low
   let line_drop = abs(v(xdac.gate0) - v(icomp)) * v(code0) / 1.2
@@ -67,7 +67,7 @@ foreach pass 1 2 3
   let drop = vector(128)
   let code = 0
   while code < 128
-    let point = 8 * code
+    let point = 4 * code
     let iref[code] = all_iref[point]
     let offset[code] = all_offset[point]
     let own[code] = all_own[point]

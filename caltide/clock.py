@@ -16,7 +16,9 @@ TARGET = 12e6
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 3.3
 TEMPERATURES = (-40.0, -15.0, 5.0, 27.0, 50.0, 75.0, 100.0, 125.0)
-WORKERS = max(1, min(4, len(os.sched_getaffinity(0)) // 2))
+# signoff runs the corners' benches side by side, so each bench takes a quarter of the cores: more ngspice runs than
+# cores made each point's CPU time grow by half or more (design notes, CI over its CPU budget)
+WORKERS = max(1, min(4, len(os.sched_getaffinity(0)) // 4))
 SETTLE = 1.0e-6
 STOP = 3.0e-6
 LONG_STOP = 4.5e-6
@@ -55,25 +57,9 @@ def supply_current(path, start, stop):
     return charge / (stop - start)
 
 
-PAIR_OUTPUTS = re.compile(r"(?m)^XMS[AB]([123])_\d+ ICOMP d[ab][123] .*\n")
-
-
-def without_pairs(netlist, folder):
-    """A copy of the netlist whose generator sums I_0's share alone, for the run that shows what the pairs do."""
-    text = pathlib.Path(netlist).read_text()
-    start, end = text.index(".subckt caltide_tcgen "), text.index(".ends", text.index(".subckt caltide_tcgen "))
-    pairs = {match[1] for match in PAIR_OUTPUTS.finditer(text[start:end])}
-    if pairs != {"1", "2", "3"}:
-        raise measure.MeasureError(f"found outputs of pairs {sorted(pairs)} of the three in caltide_tcgen")
-    generator = PAIR_OUTPUTS.sub("", text[start:end])
-    path = folder / "cells_without_pairs.spice"
-    path.write_text(text[:start] + generator + text[end:])
-    return str(path)
-
-
-UNIT = re.compile(r"^(X\S+)\s+(.*?\ssg13_(?:lv|hv)_[np]mos\s.*?)\s+m=1\s*$")
+UNIT = re.compile(r"^(X\S+)\s+(.*?\ssg13_(?:lv|hv)_[np]mos\s.*?)(?:\s+m=1)?\s*$")
 MISMATCH = re.compile(r"(?m)^\.lib\s.*_(mismatch|stat)\s*$")
-MERGED_CELLS = ("caltide_trimdac",)
+MERGED_CELLS = ("caltide_trimdac", "caltide_tcgen")
 
 
 def shorted(line):
@@ -85,15 +71,25 @@ def shorted(line):
     return model >= 3 and len(set(words[1:model])) == 1
 
 
-def merged_units(netlist, header, folder):
-    """A copy of the netlist in which the trim DAC's identical devices in parallel become one device with m.
+def unit_body(line):
+    """The nets, model and sizes of a MOS device of multiplier 1 (m=1 or none), or None for any other line."""
+    found = UNIT.match(line)
+    if not found or re.search(r"\sm=", found[2]):
+        return None
+    return found[1], found[2]
 
-    Devices whose terminals are all on one net, such as the drawn generator's dummies, are left out.
+
+def merged_units(netlist, header, folder):
+    """A copy of the netlist in which identical MOS devices in parallel become one device with m.
+
+    This is done inside the trim DAC (its 63 repeated units and their switches) and inside the generator (its
+    repeated mirror and output units, which the extraction lists one by one with the same nets and the same
+    drawn areas and perimeters). Devices whose terminals are all on one net, such as the drawn generator's dummies,
+    are left out. The capacitors and resistors of the extraction are kept as they are.
 
     Repeated unit devices carry the matching in mismatch runs, where each needs its own draw, so a header that
-    loads mismatch models keeps the netlist as it is. Without mismatch the copies are exactly one device with m,
-    and the DAC's 63 units and their switches then cost one evaluation each instead of many. The generator keeps
-    its copies: merged too, they left the npn's transient stalled at one slow_cold point.
+    loads mismatch models keeps the netlist as it is. Without mismatch, devices of the same nets, model and
+    sizes are exactly one device with m, and cost one evaluation each instead of many at every time point.
     """
     if MISMATCH.search(pathlib.Path(header).read_text()):
         return netlist
@@ -101,22 +97,22 @@ def merged_units(netlist, header, folder):
     for line in lines:
         if shorted(line):
             continue
-        found = UNIT.match(line)
+        unit = unit_body(line)
         if line.lower().startswith(".subckt"):
             counts, inside = {}, line.split()[1] in MERGED_CELLS
-        if found and inside:
-            body = found[2]
+        if unit and inside:
+            name, body = unit
             if body in counts:
                 counts[body][1] += 1
                 continue
-            counts[body] = [len(merged), 1]
+            counts[body] = [len(merged), 1, name]
             merged.append(line)
             continue
         merged.append(line)
         if line.lower().startswith(".ends"):
-            for body, (index, count) in counts.items():
+            for body, (index, count, name) in counts.items():
                 if count > 1:
-                    merged[index] = f"{UNIT.match(merged[index])[1]} {body} m={count}"
+                    merged[index] = f"{name} {body} m={count}"
             counts, inside = {}, False
     path = folder / ("merged_" + pathlib.Path(netlist).name)
     path.write_text("\n".join(merged))
@@ -124,12 +120,12 @@ def merged_units(netlist, header, folder):
 
 
 class Bench:
-    def __init__(self, environment, pairs=True):
+    def __init__(self, environment, netlist=None):
         self.root = pathlib.Path.cwd()
         self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
         self.header = environment["SIGNOFF_HEADER"]
-        netlist = environment["SIGNOFF_NETLIST"] if pairs else without_pairs(environment["SIGNOFF_NETLIST"], self.folder)
-        self.netlist = merged_units(netlist, self.header, self.folder)
+        self.plain = netlist or environment["SIGNOFF_NETLIST"]
+        self.netlist = merged_units(self.plain, self.header, self.folder)
         self.supply = float(environment["SIGNOFF_VDD"])
         self.vbg = float(environment.get("SIGNOFF_VBG", "1.2"))
         self.done = {}
@@ -139,10 +135,10 @@ class Bench:
         key = (code, temperature, supply)
         if key not in self.done:
             folder = self.folder / f"code{code}_{temperature:g}C_{supply:g}V"
-            stop, step_limit = STOP, STEP_LIMIT
+            stop, step_limit, netlist = STOP, STEP_LIMIT, self.netlist
             for attempt in range(3):
                 try:
-                    clock = self.run(folder, code, temperature, supply, stop, step_limit)
+                    clock = self.run(folder, code, temperature, supply, stop, step_limit, netlist)
                     break
                 except measure.NotSettled:
                     # slow codes at the slow corner hold too few periods in the short record
@@ -155,21 +151,27 @@ class Bench:
                     if attempt == 2 or step_limit == RETRY_STEP_LIMIT:
                         raise
                     step_limit = RETRY_STEP_LIMIT
+                except measure.NoOperatingPoint:
+                    # the operating point of the whole macro is found by stepping, which lost its way at a few
+                    # points of the merged netlist and not of the same netlist unmerged; a second failure fails
+                    if attempt == 2 or netlist == self.plain:
+                        raise
+                    netlist = self.plain
             current = supply_current(folder / "clock.txt", clock.start, clock.stop)
             self.done[key] = (clock, current)
         return self.done[key]
 
-    def run(self, folder, code, temperature, supply, stop, step_limit):
+    def run(self, folder, code, temperature, supply, stop, step_limit, netlist):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "clock.txt").unlink(missing_ok=True)
-        (folder / "clock.sp").write_text(deck(self.root, self.header, self.netlist, code, temperature, supply, self.vbg,
+        (folder / "clock.sp").write_text(deck(self.root, self.header, netlist, code, temperature, supply, self.vbg,
                                               stop, step_limit))
         with open(folder / "ngspice.log", "w") as log:
             process = subprocess.Popen(["ngspice", "-b", "clock.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
             # wait4 gives this run's own CPU time while other workers run beside it
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu[(folder.name, stop, step_limit)] = usage.ru_utime + usage.ru_stime
+        self.cpu[(folder.name, stop, step_limit, netlist)] = usage.ru_utime + usage.ru_stime
         measure.check_log(folder / "ngspice.log")
         if process.returncode != 0 or not (folder / "clock.txt").exists():
             raise measure.MeasureError(f"ngspice failed in {folder}")
@@ -188,8 +190,8 @@ def name_of(temperature):
     return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
 
 
-def main(arguments):
-    bench = Bench(os.environ, pairs="--without-pairs" not in arguments)
+def main(arguments, bench=None):
+    bench = bench or Bench(os.environ)
     found = trim.search(bench.frequencies, TARGET)
     tried = found.tried
     print(f"trim_code = {found.code}")
@@ -218,7 +220,8 @@ def main(arguments):
     print(f"worst_temp_c = {worst[0]:g}")
     print(f"drift_pct = {abs(worst[1]):.4f}")
 
-    short = [seconds for (_, stop, step_limit), seconds in bench.cpu.items() if (stop, step_limit) == (STOP, STEP_LIMIT)]
+    short = [seconds for (_, stop, step_limit, netlist), seconds in bench.cpu.items()
+             if (stop, step_limit, netlist) == (STOP, STEP_LIMIT, bench.netlist)]
     print(f"point_cpu_s = {max(short):.1f}")
     print(f"points = {len(bench.cpu)}")
     print(f"runs_again = {len(bench.cpu) - len(short)}")

@@ -10,6 +10,7 @@ WINDOW_PERIODS = 8
 AGREEMENT = 2e-4
 PERIOD_SPREAD = 0.01
 FAILED = re.compile(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted")
+NO_OPERATING_POINT = re.compile(r"(?i)transient op failed|initial timepoint|operating point could not be simulated")
 
 
 class MeasureError(Exception):
@@ -18,6 +19,10 @@ class MeasureError(Exception):
 
 class Stalled(MeasureError):
     """ngspice stopped with 'timestep too small', which a run with another step limit may pass."""
+
+
+class NoOperatingPoint(MeasureError):
+    """ngspice found no operating point to start the transient from, which another form of the same netlist may find."""
 
 
 class NotSettled(MeasureError):
@@ -47,6 +52,8 @@ def check_log(path):
     text = pathlib.Path(path).read_text(errors="replace")
     found = FAILED.search(text)
     if found:
+        if NO_OPERATING_POINT.search(text):
+            raise NoOperatingPoint(f"{path}: ngspice found no operating point: {NO_OPERATING_POINT.search(text)[0].strip()}")
         error = Stalled if "too small" in found[0].lower() else MeasureError
         raise error(f"{path}: ngspice stopped: {found[0].strip()}")
 

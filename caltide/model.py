@@ -30,8 +30,8 @@ GENERATOR_TEMPERATURES = (130.0, -45.0, -5.0)
 GENERATOR_SWINGS = (0.55, 0.95, 0.1)
 LDO_LOAD = "2.7k"
 
-# trim dac, on about the I_COMP that every corner's trim point draws
-DAC_CURRENT = 39e-6
+# trim dac, fed by the generator at about the swing of every corner's trim point
+DAC_SWING = 0.65
 DAC_STEPS = 4
 
 # ring grid, with one more point at a higher VDD12
@@ -292,22 +292,26 @@ class Blocks:
         return result
 
     def dac(self):
-        """I_REF / I_COMP at every code, at the trim temperature."""
+        """I_REF at every code against I_COMP at code 64, at the trim temperature, the generator at a fixed swing.
+
+        Only the ratio between codes is used (the model scales it by code 64's I_REF / I_COMP from the generator's
+        table), so the table carries the change of I_COMP between the halves of the code range as well.
+        """
         control = ["save i(vcomp) i(vref)", f"option temp={clock.TRIM_TEMPERATURE:g}",
                    f"dc vcount 0 127 {1 / DAC_STEPS}", "wrdata dac.txt i(vcomp) i(vref)"]
-        parameters = {"vddh": clock.TRIM_SUPPLY, "vbg": self.vbg, "icomp": DAC_CURRENT}
+        parameters = {"vddh": clock.TRIM_SUPPLY, "vbg": self.vbg, "swing": DAC_SWING}
         text = self.deck(f"caltide model: trim dac at {self.corner}", "model_trimdac.cir", parameters, control)
         path = self.simulate("dac", text, "dac.txt")
         rows = read_sweep(path, 2)
         if len(rows) != 127 * DAC_STEPS + 1:
             raise measure.MeasureError(f"{path}: {len(rows)} points where {127 * DAC_STEPS + 1} were expected")
-        ratios = {}
+        currents = {}
         for code in range(128):
             count, icomp, iref = rows[code * DAC_STEPS]
             if count != code or not (icomp > 0 and iref > 0):
                 raise measure.MeasureError(f"{path}: no currents at code {code}")
-            ratios[code] = iref / icomp
-        return ratios
+            currents[code] = (icomp, iref)
+        return {code: iref / currents[trim.NOMINAL][0] for code, (_, iref) in currents.items()}
 
     def ring(self, tail, temperature, vdd12, centre=None):
         """Frequency, mean swing and mean VDD12 of the ring at a fixed tail current."""
@@ -378,7 +382,8 @@ class Model:
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.binary = self.folder / "caltide_points.vvp"
-        command = ["iverilog", "-g2012", "-o", str(self.binary), *[str(ROOT / source) for source in MODEL_SOURCES]]
+        command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(self.binary),
+                   *[str(ROOT / source) for source in MODEL_SOURCES]]
         finished = subprocess.run(command, capture_output=True, text=True)
         if finished.returncode != 0:
             raise measure.MeasureError(f"iverilog failed: {finished.stdout}{finished.stderr}")

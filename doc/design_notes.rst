@@ -285,6 +285,10 @@ Operating point lost with merged units
    With the generator's copies merged as well, the operating point at slow_cold, code 0, failed after gmin and
    source stepping, and a transient at slow_cold, code 121, 3.0 V stopped at 0.22 us with 'timestep too small'
    at the npn. Fix: the clock deck sets .nodeset v(vdd12)=1.2, and only the DAC's devices are merged.
+   The generator's units were merged again later (CI over its CPU budget, below); the operating point then failed
+   at two of about 30 points (tt code 67, slow_cold code 126) while the same decks on the unmerged netlist found
+   it. The failure costs about 107 s of CPU before ngspice gives up. Fix: the clock bench runs a point whose
+   operating point fails once more on the netlist unmerged, and a second failure fails the point.
 
 Wire loads in the generator's schematic
    The estimated wire loads (cparasitic) in caltide_tcgen failed LVS, which refuses ideal elements. Fix: they were
@@ -339,6 +343,45 @@ Reference loop lost its operating point
    fallback at some temperatures, with the extracted generator and the regulator's ramp boost. Fix: the deck sets
    .nodeset v(vdd12)=1.2, as the clock deck does; ref_loop then passes at both corners (least 47.2 degrees).
 
+Drift at fast_hot and CPU
+-------------------------
+
+Drift of 2.39% at fast_hot (third attempt)
+   With taps 26, 28 and 30 units and output units 21 (pair 1, falling branch), 3 (pair 2, rising) and 1 (pair 3,
+   falling) the drift was 0.56% at tt, 0.29% at slow_cold and 2.39% at fast_hot, the last all in the step from
+   +0.41% at 100 C to +2.39% at 125 C. Cause: f V_SW / I at a fixed tail current rises by 11.6% from 27 to 125 C at
+   26 uA at fast_hot and by 10.0% at 38 uA at tt (the model's ring tables), and fast_hot trims at 23 to 29 uA, so a
+   curve fitted at tt leaves fast_hot's hot end high. The pairs cannot make a knee that sharp: their tap steps are
+   12.5 mV where a pair steers over about 150 mV. Fix: the generator was refitted over the three corners at once.
+   The model's parameter files of the three corners (model bench, block runs of the extracted generator) were
+   kept, and for each of about 330 variants of taps, share units and output units only the generator's block run
+   was repeated on the schematic and the model's trim and drift were run again (a scratch search, not kept),
+   ranked by the largest of drift/1.0% at tt and drift/1.5% at slow_cold and fast_hot, with the trimmed frequency
+   inside 0.25% of 12 MHz. Raising the share units with the pairs' outputs looked better still (0.28/0.57/0.51%),
+   but the trim then left the DAC's range at fast_hot (code 0), so the share stays at 13 units. The fit: tap vr1
+   at 25 units, pair 1's 21 falling-branch units alone, pairs 2 and 3 without output units (kept drawn as spares
+   for a later refit). The model gave 0.77%, 0.72% and 1.10%; the clock bench gave 0.75% at tt (code 68), 0.69% at
+   slow_cold (code 125) and 1.21% at fast_hot (code 5) (runs/clock_corners.txt). The typical corner pays for it:
+   its drift rose from 0.56% to 0.75%, and the stretch row (0.4%) stays missed.
+
+Pair outputs through the share's cascode
+   The DAC block run fed by the generator (below) showed I_REF at code 63 above code 64 by 0.05% at tt and 0.24%
+   at slow_cold. Fix tried: the pair's output units routed through MCZ, the cascode of the share, widened to 43 um.
+   It changed the low half by 0.1% only, because MCZ holds share_c at vr0 for matching, not for output impedance,
+   and runs at 70 mV of drain-source voltage; it moved fast_hot's drift to 1.39%. Reverted; the overlap is listed.
+
+CI over its CPU budget
+   The CI run took 175 CPU-minutes in the caltide configuration alone (1500 s wall on eight cores), read from a
+   sampler of every ngspice's CPU time: clock benches 73, supply 28, model 22, start-up 19, trimdac 12, the rest
+   about 20. Fixes: the supply bench is a command bench on the clock bench's points (merged units, 3 us records)
+   instead of three 4 us transients of the unmerged netlist; the start-up record is 10 us instead of 16 us (VDDH is
+   at 90% at 4.5 us, and the clock settles about 3 us later; a start-up of more than about 4 us now fails the bench
+   instead of being measured); the trimdac sweep takes 4 steps a code instead of 8 (71 s against 98 s a run); the
+   generator's identical units are merged with m, as the DAC's are (67 s against 85 s a point at tt); and each
+   bench runs a quarter of the cores' worth of points side by side instead of half, since the corners' benches
+   already run side by side and a point's CPU time grew from about 85 s to 110 to 220 s when more ngspice runs
+   than cores ran at once.
+
 Real-number model
 -----------------
 
@@ -348,9 +391,18 @@ Model 0.40% off at fast_hot
    rather than in the interpolation over temperature. The ring's block run takes its tail from an ideal source and
    VDD12 from a source through 2 Ohm, where the macro has the DAC and the regulator, and at 125 C the tail (22.6 uA)
    lies under the ring grid's lowest point. A macro point that records I_REF and the swing would tell the two
-   apart. It has not been run, and model_agreement stays open at fast_hot.
+   apart. It has not been run.
+   Second attempt: the model's points at codes 0, 64 and 127 against the clock bench's showed the offset only in
+   the lower half of the codes (code 0 -0.43%, code 64 -0.03%, code 127 +0.08%), and fast_hot trims at code 4 where
+   tt and slow_cold trim above 64. Cause: below code 64 the DAC's input diode has 260 fingers instead of 193, so
+   I_COMP's node sits higher, and the generator's output units, which have no cascode, give more current there;
+   the DAC's block run fed it from an ideal source and missed that. Fix: the DAC's block run is fed by the
+   generator at a fixed swing of 0.65 V, and the model uses its I_REF at each code against code 64's. The lower
+   half moved by +0.31% at fast_hot, +0.49% at tt and +0.68% at slow_cold, and the model bench at fast_hot agreed
+   within 0.14% (model3 runs at fast_hot and tt, on the refitted generator).
 
 Planted tap move not caught
    Moving the tap vr1 one segment up raises the model's drift at tt from about 0.5% to 0.91%, under the 1.0% of
    model_drift_typical, and the other one-segment moves of vr1 to vr3 moved it less. The fault stays in as a
-   listed miss.
+   listed miss. After the refit over the corners (above), where pair 1 alone shapes the curve, the same move of
+   vr1 (now from 25 to 26 units) is the planted fault.

@@ -1,9 +1,9 @@
 # knobs of the schematic: ladder taps vr1 to vr3, MSZ units, MPT units and {MSA MSB} units of each pair
 set ladder_units 96
-set tap_units {26 28 30}
+set tap_units {25 28 30}
 set zero_units 13
 set tail_units {2 2 2}
-set output_units {{0 21} {3 0} {0 1}}
+set output_units {{0 21} {0 0} {0 0}}
 
 set output build/layout/caltide_tcgen_magic.gds
 set ports {VDD12 VSS ICOMP VBP REFOUT REFGATE}

@@ -204,88 +204,92 @@ module caltide #(
 
   // interpolation
 
-  function automatic int bracket_ldo_supply(input real x);
+  // the axes of the tables, each a list of grid points in rising order
+  typedef enum int {LDO_SUPPLY, LDO_TEMPERATURE, GENERATOR_TEMPERATURE, GENERATOR_SWING, RING_TAIL,
+                    RING_TEMPERATURE} axis_t;
+
+  function automatic int axis_points(input axis_t axis);
+    case (axis)
+      LDO_SUPPLY:            return ldo_supplies;
+      LDO_TEMPERATURE:       return ldo_temperatures;
+      GENERATOR_TEMPERATURE: return generator_temperatures;
+      GENERATOR_SWING:       return generator_swings;
+      RING_TAIL:             return ring_tails;
+      default:               return ring_temperatures;
+    endcase
+  endfunction
+
+  function automatic real axis_value(input axis_t axis, input int index);
+    case (axis)
+      LDO_SUPPLY:            return ldo_supply[index];
+      LDO_TEMPERATURE:       return ldo_temperature[index];
+      GENERATOR_TEMPERATURE: return generator_temperature[index];
+      GENERATOR_SWING:       return generator_swing[index];
+      RING_TAIL:             return ring_tail[index];
+      default:               return ring_temperature[index];
+    endcase
+  endfunction
+
+  // the lower index of the grid interval that holds x; the end intervals extend outwards, so that x beyond
+  // the grid is extrapolated from them
+  function automatic int bracket(input axis_t axis, input real x);
     int index;
     index = 0;
-    while (index < ldo_supplies - 2 && x >= ldo_supply[index + 1]) index++;
+    while (index < axis_points(axis) - 2 && x >= axis_value(axis, index + 1)) index++;
     return index;
   endfunction
 
-  function automatic int bracket_ldo_temperature(input real x);
-    int index;
-    index = 0;
-    while (index < ldo_temperatures - 2 && x >= ldo_temperature[index + 1]) index++;
-    return index;
+  // x's offset in the interval from grid point index to the next, 0 at the one and 1 at the other
+  function automatic real offset_in(input axis_t axis, input int index, input real x);
+    return (x - axis_value(axis, index)) / (axis_value(axis, index + 1) - axis_value(axis, index));
   endfunction
 
-  function automatic int bracket_generator_temperature(input real x);
-    int index;
-    index = 0;
-    while (index < generator_temperatures - 2 && x >= generator_temperature[index + 1]) index++;
-    return index;
-  endfunction
-
-  function automatic int bracket_generator_swing(input real x);
-    int index;
-    index = 0;
-    while (index < generator_swings - 2 && x >= generator_swing[index + 1]) index++;
-    return index;
-  endfunction
-
-  function automatic real fraction(input real x, input real low, input real high);
-    return (x - low) / (high - low);
+  function automatic real bilinear(input real u, input real v, input real low_low, input real low_high,
+                                   input real high_low, input real high_high);
+    return (1.0 - u) * ((1.0 - v) * low_low + v * low_high) + u * ((1.0 - v) * high_low + v * high_high);
   endfunction
 
   function automatic real regulator(input real supply, input real celsius);
     int  i, j;
     real u, v;
-    i = bracket_ldo_supply(supply);
-    j = bracket_ldo_temperature(celsius);
-    u = fraction(supply, ldo_supply[i], ldo_supply[i + 1]);
-    v = fraction(celsius, ldo_temperature[j], ldo_temperature[j + 1]);
-    return (1.0 - u) * ((1.0 - v) * ldo_vdd12[i][j] + v * ldo_vdd12[i][j + 1])
-         + u * ((1.0 - v) * ldo_vdd12[i + 1][j] + v * ldo_vdd12[i + 1][j + 1]);
+    i = bracket(LDO_SUPPLY, supply);
+    u = offset_in(LDO_SUPPLY, i, supply);
+    j = bracket(LDO_TEMPERATURE, celsius);
+    v = offset_in(LDO_TEMPERATURE, j, celsius);
+    return bilinear(u, v, ldo_vdd12[i][j], ldo_vdd12[i][j + 1], ldo_vdd12[i + 1][j], ldo_vdd12[i + 1][j + 1]);
   endfunction
 
   // c(T) / R_0(T)
   function automatic real compensation(input real celsius, input real sw);
     int  i, j;
     real u, v;
-    i = bracket_generator_temperature(celsius);
-    j = bracket_generator_swing(sw);
-    u = fraction(celsius, generator_temperature[i], generator_temperature[i + 1]);
-    v = fraction(sw, generator_swing[j], generator_swing[j + 1]);
-    return (1.0 - u) * ((1.0 - v) * generator_icomp[i][j] + v * generator_icomp[i][j + 1])
-         + u * ((1.0 - v) * generator_icomp[i + 1][j] + v * generator_icomp[i + 1][j + 1]);
+    i = bracket(GENERATOR_TEMPERATURE, celsius);
+    u = offset_in(GENERATOR_TEMPERATURE, i, celsius);
+    j = bracket(GENERATOR_SWING, sw);
+    v = offset_in(GENERATOR_SWING, j, sw);
+    return bilinear(u, v, generator_icomp[i][j], generator_icomp[i][j + 1], generator_icomp[i + 1][j],
+                    generator_icomp[i + 1][j + 1]);
   endfunction
 
   // M(code, T), the code's ratio against code 64 times code 64's ratio at T
   function automatic real dac_gain(input int code, input real celsius, input real sw);
     int  i, j;
     real u, v, iref;
-    i = bracket_generator_temperature(celsius);
-    j = bracket_generator_swing(sw);
-    u = fraction(celsius, generator_temperature[i], generator_temperature[i + 1]);
-    v = fraction(sw, generator_swing[j], generator_swing[j + 1]);
-    iref = (1.0 - u) * ((1.0 - v) * generator_iref[i][j] + v * generator_iref[i][j + 1])
-         + u * ((1.0 - v) * generator_iref[i + 1][j] + v * generator_iref[i + 1][j + 1]);
+    i = bracket(GENERATOR_TEMPERATURE, celsius);
+    u = offset_in(GENERATOR_TEMPERATURE, i, celsius);
+    j = bracket(GENERATOR_SWING, sw);
+    v = offset_in(GENERATOR_SWING, j, sw);
+    iref = bilinear(u, v, generator_iref[i][j], generator_iref[i][j + 1], generator_iref[i + 1][j],
+                    generator_iref[i + 1][j + 1]);
     return dac_ratio[code] / dac_ratio[NOMINAL_CODE] * iref / compensation(celsius, sw);
   endfunction
 
-  // Lagrange weights span the whole axis, so a ring axis holds only a few points
-  function automatic real tail_weight(input int k, input real x);
+  // Lagrange weight of grid point k at x; it spans the whole axis, so a ring axis holds only a few points
+  function automatic real lagrange(input axis_t axis, input int k, input real x);
     real weight;
     weight = 1.0;
-    for (int m = 0; m < ring_tails; m++)
-      if (m != k) weight *= (x - ring_tail[m]) / (ring_tail[k] - ring_tail[m]);
-    return weight;
-  endfunction
-
-  function automatic real temperature_weight(input int k, input real x);
-    real weight;
-    weight = 1.0;
-    for (int m = 0; m < ring_temperatures; m++)
-      if (m != k) weight *= (x - ring_temperature[m]) / (ring_temperature[k] - ring_temperature[m]);
+    for (int m = 0; m < axis_points(axis); m++)
+      if (m != k) weight *= (x - axis_value(axis, m)) / (axis_value(axis, k) - axis_value(axis, m));
     return weight;
   endfunction
 
@@ -298,7 +302,7 @@ module caltide #(
     grid_vdd12 = 0.0;
     for (int i = 0; i < ring_tails; i++)
       for (int j = 0; j < ring_temperatures; j++) begin
-        weight = tail_weight(i, $ln(tail)) * temperature_weight(j, celsius);
+        weight = lagrange(RING_TAIL, i, $ln(tail)) * lagrange(RING_TEMPERATURE, j, celsius);
         log_frequency += weight * ring_frequency[i][j];
         log_swing += weight * ring_swing[i][j];
         grid_vdd12 += weight * ring_vdd12[i][j];

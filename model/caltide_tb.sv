@@ -3,21 +3,14 @@
 
 module caltide_tb;
 
-  localparam int SETTLE_PERIODS = 3;
-  localparam int PERIODS = 8;
+  localparam string DRIVER = "caltide_tb";
   localparam real TOLERANCE = 1e-5;
-  localparam real TIMEOUT_NS = 10000.0;
 
-  real        vddh = 0.0;
-  real        celsius = 27.0;
-  logic [6:0] code = 7'd64;
-  logic       clk;
-  real        vdd12;
+`include "caltide_drive.svh"
+
   bit         supply_is_up = 1'b0;
   int         errors = 0;
   int         checks = 0;
-
-  caltide dut (.VDDH(vddh), .temperature(celsius), .trim(code), .CLK(clk), .VDD12(vdd12));
 
   // no unknown CLK while the supply is up and the code is known
   always @(clk)
@@ -25,18 +18,6 @@ module caltide_tb;
       $display("caltide_tb: CLK is %b at %0.3f ns with the supply up", clk, $realtime);
       errors++;
     end
-
-  task automatic rising_edge();
-    fork : watch
-      @(posedge clk);
-      begin
-        #(TIMEOUT_NS);
-        $fatal(1, "caltide_tb: no rising edge of CLK within %0.0f ns at code %0d, %g C, VDDH %g V",
-               TIMEOUT_NS, code, celsius, vddh);
-      end
-    join_any
-    disable watch;
-  endtask
 
   task automatic check(input bit condition, input string what);
     checks++;
@@ -47,15 +28,8 @@ module caltide_tb;
   endtask
 
   task automatic check_period(input int value, input real temperature, input real supply, input real expected);
-    real first, last, period;
-    code = value;
-    celsius = temperature;
-    vddh = supply;
-    repeat (SETTLE_PERIODS) rising_edge();
-    first = $realtime;
-    repeat (PERIODS) rising_edge();
-    last = $realtime;
-    period = (last - first) / PERIODS;
+    real period;
+    mean_period(value, temperature, supply, period);
     check($abs(period / expected - 1.0) <= TOLERANCE,
           $sformatf("period %.6f ns at code %0d, %g C, VDDH %g V, where %.6f ns is expected", period, value,
                     temperature, supply, expected));

@@ -29,22 +29,6 @@ def test_deck_sets_the_code_bit_by_bit():
     assert ".temp -40.0" in text and "vddh=3.0" in text
 
 
-def test_without_pairs_removes_the_three_pair_outputs_of_the_generator_only(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(GENERATOR)
-    text = pathlib.Path(clock.without_pairs(netlist, tmp_path)).read_text()
-    assert "XMCZ ICOMP" in text
-    assert text.count("XMS") == 1
-    assert "XMS1 ICOMP n1" in text
-
-
-def test_without_pairs_needs_all_three(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(GENERATOR.replace("XMSB3_1 ICOMP db3", "XMSB9_1 ICOMP db9"))
-    with pytest.raises(measure.MeasureError, match="of the three"):
-        clock.without_pairs(netlist, tmp_path)
-
-
 DAC = """.subckt caltide_trimdac VDD12 VSS ICOMP IREF trim0 trim1 trim2 trim3 trim4 trim5 trim6
 XMU1_1 IREF gate1 VDD12 VDD12 sg13_lv_pmos w=0.7u l=14u ng=1 m=1
 XMU1_2 IREF gate1 VDD12 VDD12 sg13_lv_pmos w=0.7u l=14u ng=1 m=1
@@ -54,22 +38,50 @@ XCWO IREF VSS cparasitic C=30f
 """
 
 
-def test_merged_units_joins_identical_devices_of_the_dac(tmp_path):
+
+def merged(tmp_path, netlist_text, header_text):
+    """The text of merged_units' copy of a netlist, with a header of one line."""
     netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
-    netlist.write_text(GENERATOR + DAC)
-    header.write_text(".lib models/cornerMOSlv.lib mos_tt\n")
-    text = pathlib.Path(clock.merged_units(netlist, header, tmp_path)).read_text()
+    netlist.write_text(netlist_text)
+    header.write_text(header_text + "\n")
+    return pathlib.Path(clock.merged_units(netlist, header, tmp_path)).read_text()
+
+
+def test_merged_units_joins_identical_devices_of_the_dac(tmp_path):
+    text = merged(tmp_path, GENERATOR + DAC, ".lib models/cornerMOSlv.lib mos_tt")
     assert "XMU1_1 IREF gate1 VDD12 VDD12 sg13_lv_pmos w=0.7u l=14u ng=1 m=2" in text
     assert "XMU1_2" not in text
     assert "XMU0_1 IREF gate0 VDD12 VDD12 sg13_lv_pmos w=0.7u l=14u ng=1 m=1" in text
     assert "XCWO IREF VSS cparasitic C=30f" in text
 
 
-def test_merged_units_leaves_the_generator_as_drawn(tmp_path):
-    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
-    netlist.write_text(GENERATOR + DAC)
-    header.write_text(".lib models/cornerMOSlv.lib mos_ff\n")
-    text = pathlib.Path(clock.merged_units(netlist, header, tmp_path)).read_text()
+EXTRACTED = """.subckt caltide_tcgen VDD12 VSS ICOMP VBP REFOUT REFGATE
+X8 VSS db1 ICOMP VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=10u pre_layout=0
+X9 VSS db1 ICOMP VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=10u pre_layout=0
+X10 VSS db1 ICOMP VSS sg13_lv_nmos ad=0.5p pd=3.68u as=0.68p ps=4.68u w=2u l=10u pre_layout=0
+X11 ICOMP ncas share_c VSS sg13_lv_nmos w=8u l=1u m=4
+X12 ICOMP ncas share_c VSS sg13_lv_nmos w=8u l=1u m=4
+X2 VSS VSS VSS VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.49n ps=5.8m w=2u l=10u pre_layout=0
+XR1 VDD12 lad95 VSS rppd w=1u l=20u m=1 b=0
+Cw0 ICOMP REFGATE 4.35e-14
+.ends
+"""
+
+
+def test_merged_units_joins_identical_devices_of_the_extracted_generator(tmp_path):
+    text = merged(tmp_path, EXTRACTED + DAC, ".lib models/cornerMOSlv.lib mos_ff")
+    assert "X8 VSS db1 ICOMP VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=10u pre_layout=0 m=2" in text
+    assert "X9 " not in text
+    # other areas, another device; a multiplier other than 1 is left alone; the dummy goes; R and C stay
+    assert "X10 VSS db1 ICOMP VSS sg13_lv_nmos ad=0.5p" in text
+    assert "X11 ICOMP ncas share_c VSS sg13_lv_nmos w=8u l=1u m=4" in text
+    assert "X12 ICOMP ncas share_c VSS sg13_lv_nmos w=8u l=1u m=4" in text
+    assert "X2 " not in text
+    assert "XR1 VDD12 lad95 VSS rppd" in text and "Cw0 ICOMP REFGATE 4.35e-14" in text
+
+
+def test_merged_units_leaves_other_cells_as_they_are(tmp_path):
+    text = merged(tmp_path, GENERATOR.replace("caltide_tcgen", "caltide_rbias") + DAC, ".lib models/cornerMOSlv.lib mos_ff")
     assert "XMSB1_2 ICOMP db1 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=1" in text
     assert text.count("m=2") == 1
 
@@ -85,10 +97,11 @@ class Runs:
     """Stands in for ngspice: each call takes the next outcome and records its record length and step limit."""
 
     def __init__(self, outcomes):
-        self.outcomes, self.calls = list(outcomes), []
+        self.outcomes, self.calls, self.netlists = list(outcomes), [], []
 
-    def __call__(self, folder, code, temperature, supply, stop, step_limit):
+    def __call__(self, folder, code, temperature, supply, stop, step_limit, netlist):
         self.calls.append((stop, step_limit))
+        self.netlists.append(netlist)
         outcome = self.outcomes.pop(0)
         if isinstance(outcome, Exception):
             raise outcome
@@ -99,6 +112,7 @@ class Runs:
 def bench_with(tmp_path, outcomes):
     bench = clock.Bench.__new__(clock.Bench)
     bench.folder, bench.done, bench.cpu = tmp_path, {}, {}
+    bench.plain, bench.netlist = "cells.spice", "merged_cells.spice"
     bench.run = Runs(outcomes)
     (tmp_path / "code5_27C_3.3V").mkdir()
     return bench
@@ -114,6 +128,19 @@ def test_a_stalled_point_runs_once_more_with_another_step_limit(tmp_path):
 def test_a_point_that_stalls_twice_fails(tmp_path):
     bench = bench_with(tmp_path, [measure.Stalled("first"), measure.Stalled("second"), None])
     with pytest.raises(measure.Stalled, match="second"):
+        bench.point(5, 27.0, 3.3)
+
+
+def test_a_point_without_operating_point_runs_once_more_unmerged(tmp_path):
+    bench = bench_with(tmp_path, [measure.NoOperatingPoint("initial timepoint"), None])
+    bench.point(5, 27.0, 3.3)
+    assert bench.run.netlists == ["merged_cells.spice", "cells.spice"]
+    assert bench.run.calls == [(clock.STOP, clock.STEP_LIMIT)] * 2
+
+
+def test_a_point_without_operating_point_twice_fails(tmp_path):
+    bench = bench_with(tmp_path, [measure.NoOperatingPoint("first"), measure.NoOperatingPoint("second"), None])
+    with pytest.raises(measure.NoOperatingPoint, match="second"):
         bench.point(5, 27.0, 3.3)
 
 

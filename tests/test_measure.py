@@ -113,6 +113,9 @@ def test_a_stalled_transient_is_told_apart_from_other_aborts(tmp_path):
     log.write_text("doAnalyses: TRAN:  Timestep too small; time = 7.7e-07\ntran simulation(s) aborted\n")
     with pytest.raises(measure.Stalled):
         measure.check_log(log)
+    log.write_text("Error: Transient op failed, timestep too small\ndoAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+    with pytest.raises(measure.NoOperatingPoint):
+        measure.check_log(log)
     log.write_text("Error: no such vector v(clk)\n")
     with pytest.raises(measure.MeasureError) as raised:
         measure.check_log(log)
