@@ -14,6 +14,9 @@ cclk clk 0 100f
 * one kick, the bias starts from its operating point
 .ic v(xring.n1p)=1.1
 
+* the transient operating point at ff_wcs lost its way at node vbg; the rail is known, as in the clock deck
+.nodeset v(vdd12)=1.2
+
 .save v(outp) v(outn) v(vbp) v(vdd12) v(xring.n1n) v(xbias.rep)
 .save @n.xring.xmd1a.nsg13_lv_pmos[ids] @n.xring.xmb1a.nsg13_lv_pmos[ids]
 .save @n.xring.xmt1.nsg13_lv_nmos[vds] @n.xring.xmt1.nsg13_lv_nmos[vdss]

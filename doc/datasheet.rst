@@ -16,8 +16,10 @@ V_SW = VDD12 - VBP and f = I_TAIL / (k C_NODE V_SW).
 
 The compensation generator (caltide_tcgen) takes its reference current from that swing, I_0 = V_SW / R_0, so
 the swing cancels and f = M(code) c(T) / (k R_0 C_NODE). The shape c(T) comes from the V_BE of a diode-connected
-npn13G2, halved by an rppd divider and compared with three staggered taps of an rppd ladder by three PMOS
-differential pairs. Their branch currents and a share of I_0 are summed into I_COMP. The trim DAC
+npn13G2, halved by an rppd divider and compared with taps of an rppd ladder by PMOS differential pairs. The
+fit over the three corners uses one pair, whose tap sits at 25 of the ladder's 96 units and whose falling branch
+feeds 21 output units; two more pairs (taps at 28 and 30 units) are drawn without output units, as spares for a
+later refit. The pair's branch current and a share of I_0 are summed into I_COMP. The trim DAC
 (caltide_trimdac) scales I_COMP into the ring's reference I_REF by M(code):
 
 - codes 0 to 63 (trim6 low): M = (185 + code) / 260
@@ -136,45 +138,46 @@ Transistors with the extracted generator.
      - Highest, at
      - Limit
    * - tt
-     - 66
-     - 11.970 MHz
-     - +0.56% / -0.19%
-     - 125 C
+     - 68
+     - 12.012 MHz
+     - +0.37% / -0.75%
+     - 100 C
      - 1.0%, met
    * - slow_cold
-     - 123
-     - 12.002 MHz
-     - +0.29% / -0.16%
+     - 125
+     - 12.021 MHz
+     - +0.15% / -0.69%
      - 125 C
      - 1.5%, met
    * - fast_hot
-     - 4
-     - 12.026 MHz
-     - +2.39% / -0.19%
+     - 5
+     - 12.000 MHz
+     - +1.21% / -0.64%
      - 125 C
-     - 1.5%, missed
+     - 1.5%, met
    * - ss, bcs passives
-     - 37
-     - 11.985 MHz
-     - 0.74% at worst
-     - 125 C
+     - 39
+     - 12.006 MHz
+     - 0.52% at worst
+     - 100 C
      - not a row
    * - ff, wcs passives
-     - 86
-     - 11.983 MHz
-     - 1.13% at worst
-     - 125 C
+     - 88
+     - 12.012 MHz
+     - 0.85% at worst
+     - 100 C
      - not a row
    * - ff, 125 C, 3.0 V
-     - 4
-     - 12.026 MHz
-     - 2.39% at worst
+     - 5
+     - 12.000 MHz
+     - 1.21% at worst
      - 125 C
      - not a row
 
 The trimmed frequency lies within 0.3% of 12.000 MHz at every corner. The drift at tt misses the stretch goal of
-0.4%. At the fast process the part trims near code 4, where the ring's tail current is lowest, and its curve rises
-by 2% between 100 and 125 C, more than the generator's cubic shape removes.
+0.4%. At the fast process the part trims near code 5, where the ring's tail current is lowest and its curve
+steepest at the hot end; the generator's shape is a compromise over the three corners, which leaves tt at -0.75%
+near 100 C and fast_hot at +1.21% at 125 C.
 
 .. image:: drift.png
 
@@ -257,15 +260,15 @@ Compensation generator
      - 1.09, 0.88 and 0.86 mV (limit 2.0 mV)
      - offset bench, extracted generator
    * - I_COMP per volt of swing at 125 C against 25 C
-     - -9.73 to -10.01% over the three corners (row -10.7 to -8.7%)
+     - -10.89 to -11.12% over the three corners (row -12.1 to -10.1%)
      - tcgen_alone, extracted generator
    * - Area of the drawn generator
-     - 25,731 um2 (about 250 x 103 um)
+     - 25,344 um2 (about 250 x 103 um)
      - signoff run of signoff/caltide_tcgen.toml
 
 The generator is drawn by layout/caltide_tcgen.tcl. Each pair is in common centroid with dummies inside its own
 n-tap and p-tap rings, each pair's NMOS loads are interleaved with dummies, the divider halves are interdigitated
-and the ladder has a dummy at each end. The REFGATE mirror, the PMOS bias mirror and the pairs' shared pool of
+and the ladder has a dummy at each end. The REFGATE mirror, the PMOS bias mirror and the pool of the pair's
 output units are not in common centroid. The layout passes the kit's DRC and matches its schematic in LVS. The
 other blocks are not drawn, so the macro's own area (budgeted at 0.06 mm2) is not known yet.
 
@@ -308,6 +311,11 @@ trim code it agrees within 0.073% at tt and 0.044% at slow_cold, and misses the 
      - -0.432%
      - -0.404%
 
-The model's records (make model-records, make model-samples: the 128-code curve, the temperature curve in 5 C
-steps, the trim search at every code and the drift over 30 mismatch samples of the generator) are kept in runs/,
-but were made before the trim DAC took its final form, as signoff/pending says.
+The model's records are kept in runs/ (make model-records and make model-samples, on the final netlists). Its
+128-code curve lies within 0.067% at tt, 0.045% at slow_cold and 0.143% at fast_hot of the clock bench's points
+(runs/model_trim_curve.txt). Its temperature curve in 5 C steps drifts 0.73%, 0.71% and 1.21%, so no extreme hides
+between the clock bench's eight temperatures (runs/model_temperature_curve.txt). Its trim search, with the target
+at each code's own frequency, returns that code at all 128 codes except code 63 at tt and slow_cold, where the
+curve folds back at the MSB and code 64 is returned (runs/model_trim_search.txt, signoff/pending). With the
+generator of each of 30 fixed-seed mismatch samples at tt its drift is 0.71% on average, 0.14% sigma and 0.99% at
+most (runs/model_samples_tt.txt).

@@ -124,14 +124,16 @@ Review of the first cut and of the changed plan
        fixed tail current differs by 27% between corners and drift_corners reads 18% at slow_cold.
      - high
      - The replica is self-biased (its low level held at VBP) and the generator's I_0 is taken from the swing.
-     - ring_law at the three corners (make ring-law, runs/ring_law.txt), drift_corners in the clock bench.
+     - ring_law at the three corners (make ring-law, runs/ring_law.txt), drift_corners in the clock bench. The
+       curve still steepens as the tail current falls, and drift_corners was met only after the generator was
+       refitted over the three corners on the model (design notes, Drift at fast_hot and CPU).
    * - R10
      - The crossings of transistors against passives are never run, and the trim cannot reach 12 MHz there.
      - high
      - With the swing reference f spreads as R_0, C_NODE and k only. The crossings run from a configuration
        outside signoff/.
-     - make crossings (crossings/caltide_crossings.toml, runs/crossings.txt): the trim reaches 12 MHz at all three
-       crossings (codes 37, 86 and 4). Its ref_release runs and one ring_law run failed, as signoff/pending lists.
+     - make crossings (crossings/caltide_crossings.toml, runs/crossings.txt), run again on the refitted generator;
+       signoff/pending lists what it left open.
    * - R11
      - A step of 0.6% lets the nearer code lie 0.31% from 12 MHz.
      - medium
@@ -162,7 +164,9 @@ Review of the first cut and of the changed plan
      - The record of what the pairs do compares two operating points.
      - medium
      - The record without the pairs must scale I_0's share so that I_COMP at 27 C is equal.
-     - Not built for the new generator or its extraction, listed in signoff/pending.
+     - make compensation (runs/compensation_tt.txt): the uncompensated bench (python3 -m caltide.compensation)
+       finds the pairs' output units and the share's units of the extraction by their nets, and scales the share
+       by one factor found from I_COMP at 27 C with and without the pairs; the record prints both currents.
    * - R16
      - CI already takes 158 CPU-minutes before faults, layout and model.
      - medium
@@ -189,8 +193,9 @@ Review of the first cut and of the changed plan
      - A model that takes I_COMP from temperature alone misses the loop through the swing.
      - high
      - The model solves the loop through the swing.
-     - The model bench (row model_agreement) and model_drift (row model_drift_typical). model_agreement misses at
-       fast_hot, as signoff/pending lists.
+     - The model bench (row model_agreement) and model_drift (row model_drift_typical). At fast_hot the model
+       first read 0.4% low, from a DAC block run fed by an ideal I_COMP; fed by the generator it agrees within
+       0.3% at every corner (design notes, Model 0.40% off at fast_hot).
    * - R21
      - A linear DAC at a largest step of 0.55% has a range of 1.698, while f at code 64 spreads by 1.697 over the
        corners and follows the DAC's ratio to a power of about 0.95, so fast_hot gave 12.359 MHz at code 0.

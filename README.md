@@ -40,10 +40,10 @@ points at the three corners are listed in runs/clock_corners.txt. doc/datasheet.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Frequency after trim at 27 C, 3.3 V | 11.964 to 12.036 MHz | 11.970 (code 66) | 12.002 (code 123) | 12.026 (code 4) | met |
-| Drift over -40 to 125 C after trim | 1.0% at tt, 1.5% at every corner | 0.56% | 0.29% | 2.39% | missed at fast_hot |
-| Drift, stretch | 0.4% at tt | 0.56% | | | missed (stretch) |
-| Trim span, code 0 and code 127 against code 64 | -24% and +24% | -24.34%, +32.64% | -24.32%, +32.69% | -24.34%, +32.50% | met |
+| Frequency after trim at 27 C, 3.3 V | 11.964 to 12.036 MHz | 12.012 (code 68) | 12.021 (code 125) | 12.000 (code 5) | met |
+| Drift over -40 to 125 C after trim | 1.0% at tt, 1.5% at every corner | 0.75% | 0.69% | 1.21% | met |
+| Drift, stretch | 0.4% at tt | 0.75% | | | missed (stretch) |
+| Trim span, code 0 and code 127 against code 64 | -24% and +24% | -24.33%, +32.61% | -24.32%, +32.66% | -24.33%, +32.47% | met |
 | Largest trim DAC step, all 128 codes (DC) | 0.55% | 0.540% | 0.540% | 0.541% | met |
 | Largest trim DAC step, 5 mismatch samples | 0.6% | 0.539 to 0.553% | | | met |
 | Frequency change over VDDH 3.0 to 3.6 V, code 64 | 0.2% | | | 0.0019% at worst | met |
@@ -55,12 +55,13 @@ points at the three corners are listed in runs/clock_corners.txt. doc/datasheet.
 | Start-up, VDDH at 90% to CLK within 1% | 20 us | | | 2.87 us at worst | met |
 | Highest VDD12 at power-up, whole macro | 1.32 V | 1.2004 V | | 1.2013 V at worst | met |
 | Model against transistors, -40, 27 and 125 C | 0.3% | 0.073% | 0.044% | 0.432% | missed at fast_hot |
-| Area of the drawn generator | | 25,731 um2 | | | drawn, DRC and LVS clean |
+| Area of the drawn generator | | 25,344 um2 | | | drawn, DRC and LVS clean |
 
-The trimmed clock at tt stays within +0.56% and -0.19% of its 27 C frequency from -40 to 125 C, and at slow_cold
-within +0.29% and -0.16%. At fast_hot the part trims near code 4, where the ring's tail current is lowest, and its
-frequency rises by 2% between 100 and 125 C. The model agrees within 0.08% at tt and slow_cold and reads 0.4% low
-at fast_hot. Every open item, with its reason and best figure, is listed in signoff/pending.
+The trimmed clock at tt stays within +0.37% and -0.75% of its 27 C frequency from -40 to 125 C, at slow_cold
+within +0.15% and -0.69%, and at fast_hot within +1.21% and -0.64%. The generator's shape is a compromise over the
+three corners: fast_hot trims near code 5, where the ring's tail current is lowest and its curve steepest at the
+hot end, and the fit that holds it to 1.21% costs tt the stretch goal. Every open item, with its reason and best
+figure, is listed in signoff/pending.
 
 ## Running it
 
