@@ -229,16 +229,16 @@ clock points in runs/clock_corners.txt. Transistors with the extracted generator
      - Value
      - Limit
    * - Frequency change over VDDH 3.0 to 3.6 V, code 64
-     - 0.0019% at worst (slow_cold)
+     - 0.0027% at worst (slow_cold)
      - 0.2%
    * - Current from VDDH, 27 C, trimmed, tt
-     - 0.435 mA
+     - 0.436 mA
      - 1.0 mA
    * - Duty cycle, every point of the drift sweep
-     - 50.02 to 50.10%
+     - 50.02 to 50.11%
      - 47 to 53%
    * - Start-up, VDDH at 90% to CLK within 1%
-     - 0.93 to 2.87 us (2.87 us at slow_cold)
+     - 0.93 to 2.79 us (2.79 us at slow_cold)
      - 20 us
    * - Highest VDD12 at power-up, whole macro
      - 1.2004 to 1.2013 V
@@ -257,7 +257,7 @@ Compensation generator
      - Value
      - Source
    * - Pair offset sigma, 30 fixed-seed samples, tt
-     - 1.09, 0.88 and 0.86 mV (limit 2.0 mV)
+     - 1.36, 1.00 and 1.07 mV (limit 2.0 mV)
      - offset bench, extracted generator
    * - I_COMP per volt of swing at 125 C against 25 C
      - -10.89 to -11.12% over the three corners (row -12.1 to -10.1%)
@@ -282,9 +282,9 @@ parameter file that the model bench writes from block runs at the same corner (t
 temperature per volt of swing, the ring's frequency and swing against tail current, VDD12 and temperature, the
 DAC's ratio at every code, and VDD12 against VDDH), solves the loop through the swing by a few fixed-point steps,
 and toggles CLK every half period. Against the whole transistor macro at -40, 27 and 125 C at the model's own
-trim code it agrees within 0.073% at tt and 0.044% at slow_cold, and misses the 0.3% at fast_hot with 0.40 to
-0.43% at every temperature (model bench, runs/signoff_table.md). The model's own drift follows the transistors'
-(0.56% at tt, 0.31% at slow_cold and 2.42% at fast_hot).
+trim code it agrees within 0.076% at tt, 0.047% at slow_cold and 0.140% at fast_hot (model bench, CI run on a
+clean clone, runs/signoff_table.md). The model's own drift follows the transistors' (0.73% at tt, 0.69% at
+slow_cold and 1.21% at fast_hot, against 0.75%, 0.69% and 1.21%).
 
 .. list-table::
    :header-rows: 1
@@ -296,20 +296,20 @@ trim code it agrees within 0.073% at tt and 0.044% at slow_cold, and misses the 
      - 27 C
      - 125 C
    * - tt
-     - 67
-     - -0.073%
-     - -0.058%
-     - -0.045%
+     - 68
+     - -0.076%
+     - -0.059%
+     - -0.047%
    * - slow_cold
-     - 123
-     - -0.033%
-     - -0.044%
-     - -0.018%
+     - 125
+     - -0.030%
+     - -0.047%
+     - -0.023%
    * - fast_hot
-     - 4
-     - -0.413%
-     - -0.432%
-     - -0.404%
+     - 5
+     - -0.116%
+     - -0.133%
+     - -0.140%
 
 The model's records are kept in runs/ (make model-records and make model-samples, on the final netlists). Its
 128-code curve lies within 0.067% at tt, 0.045% at slow_cold and 0.143% at fast_hot of the clock bench's points

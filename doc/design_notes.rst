@@ -380,7 +380,8 @@ CI over its CPU budget
    generator's identical units are merged with m, as the DAC's are (67 s against 85 s a point at tt); and each
    bench runs a quarter of the cores' worth of points side by side instead of half, since the corners' benches
    already run side by side and a point's CPU time grew from about 85 s to 110 to 220 s when more ngspice runs
-   than cores ran at once.
+   than cores ran at once. The CI run on a clean clone then took 1155 s of wall time and 8078 s of user CPU (135
+   CPU-minutes, faults and layout included), with points of 95 to 109 s at worst in the clock benches.
 
 Real-number model
 -----------------

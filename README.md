@@ -6,9 +6,10 @@ and a converter turns its output into a full-swing clock. The replica bias is se
 replica's low level at the load-gate voltage VBP, so each half of a symmetric load carries half of the tail at the
 low level, and the ring runs at f = I_TAIL / (k C_NODE V_SW) with the swing V_SW = VDD12 - VBP. The compensation
 generator takes its reference current from that swing, I_0 = V_SW / R_0, so the swing cancels and
-f = M(code) c(T) / (k R_0 C_NODE). The shape c(T) is cubic in temperature: the V_BE of a diode-connected npn13G2,
-halved by an rppd divider, is compared with three staggered taps of an rppd ladder by three PMOS differential
-pairs, whose branch currents are summed with a share of I_0 into I_COMP. A 7-bit static trim DAC scales I_COMP by
+f = M(code) c(T) / (k R_0 C_NODE). The shape c(T) comes from the V_BE of a diode-connected npn13G2, halved by
+an rppd divider and compared with taps of an rppd ladder by PMOS differential pairs, whose branch currents are
+summed with a share of I_0 into I_COMP. The fit over the three corners uses one pair (tap at 25 of 96 units, 21
+output units); two more pairs are drawn without output units, as spares for a later refit. A 7-bit static trim DAC scales I_COMP by
 M(code) for a one-point trim at 27 C and 3.3 V: the six low bits switch units beside a base of 185, and trim6
 scales the input diode, so M = (185 + code) / 260 for codes 0 to 63 and M = (121 + code) / 193 for codes 64 to
 127. Every step is at most 1/185 of the current, and the range of 1.81 covers the process corners.
@@ -46,15 +47,15 @@ points at the three corners are listed in runs/clock_corners.txt. doc/datasheet.
 | Trim span, code 0 and code 127 against code 64 | -24% and +24% | -24.33%, +32.61% | -24.32%, +32.66% | -24.33%, +32.47% | met |
 | Largest trim DAC step, all 128 codes (DC) | 0.55% | 0.540% | 0.540% | 0.541% | met |
 | Largest trim DAC step, 5 mismatch samples | 0.6% | 0.539 to 0.553% | | | met |
-| Frequency change over VDDH 3.0 to 3.6 V, code 64 | 0.2% | | | 0.0019% at worst | met |
-| Duty cycle over the drift sweep | 47 to 53% | | | 50.02 to 50.10% | met |
-| Current from VDDH, 27 C, trimmed | 1.0 mA | 0.435 mA | | | met |
-| Compensation-pair offset sigma, 30 samples, extracted generator | 2.0 mV | 1.09, 0.88, 0.86 mV | | | met |
+| Frequency change over VDDH 3.0 to 3.6 V, code 64 | 0.2% | 0.0006% | 0.0027% | 0.0007% | met |
+| Duty cycle over the drift sweep | 47 to 53% | | | 50.02 to 50.11% | met |
+| Current from VDDH, 27 C, trimmed | 1.0 mA | 0.436 mA | | | met |
+| Compensation-pair offset sigma, 30 samples, extracted generator | 2.0 mV | 1.36, 1.00, 1.07 mV | | | met |
 | Loop phase margin, ldo, replica bias, reference | 45 degrees | | | | met, least 47.2 degrees (reference, fast_hot) |
 | Loop gain margin, ldo, replica bias, reference | 10 dB | | | | met, least 10.7 dB (replica bias, slow_cold) |
-| Start-up, VDDH at 90% to CLK within 1% | 20 us | | | 2.87 us at worst | met |
+| Start-up, VDDH at 90% to CLK within 1% | 20 us | | | 2.79 us at worst | met |
 | Highest VDD12 at power-up, whole macro | 1.32 V | 1.2004 V | | 1.2013 V at worst | met |
-| Model against transistors, -40, 27 and 125 C | 0.3% | 0.073% | 0.044% | 0.432% | missed at fast_hot |
+| Model against transistors, -40, 27 and 125 C | 0.3% | 0.076% | 0.047% | 0.140% | met |
 | Area of the drawn generator | | 25,344 um2 | | | drawn, DRC and LVS clean |
 
 The trimmed clock at tt stays within +0.37% and -0.75% of its 27 C frequency from -40 to 125 C, at slow_cold
@@ -76,14 +77,13 @@ make test
 `make clock` netlists the schematics, draws and extracts the generator, and runs the whole clock at the typical
 corner: the trim search at 27 C and 3.3 V, then the trimmed code from -40 to 125 C, printing the trimmed
 frequency (`freq_mhz`), the drift (`drift_pct`) and the CPU time of its longest point (`point_cpu_s`). It runs 13
-to 16 whole-macro points of 3 us (a point that does not settle in time runs again for 4.5 us), up to four at a
-time, and takes about 10 minutes on 8 cores. Each point keeps its deck, log and waveform in its own folder under build/signoff/caltide/spec/clock/tt/.
+to 16 whole-macro points of 3 us (a point that does not settle in time runs again for 4.5 us), a quarter of the
+cores' worth at a time (two on 8 cores), and takes about 10 minutes on 8 cores. Each point keeps its deck, log and waveform in its own folder under build/signoff/caltide/spec/clock/tt/.
 One bench at one corner runs as `signoff sim signoff/caltide.toml BENCH --corner tt` (corners tt, slow_cold and
 fast_hot). `make test` installs pytest where it is missing, builds everything from source, runs the tests of the
 measurement code and `signoff run` on each configuration in signoff/, and prints signoff/pending. CI runs
-`.ci/run`, which installs what it needs, calls `make test` and prints its wall and CPU time (29 minutes and 205
-CPU-minutes on 8 cores for the run kept in runs/signoff_table.md, over the budget of 150, as signoff/pending
-says). `make layout` draws the generator with Magic
+`.ci/run`, which installs what it needs, calls `make test` and prints its wall and CPU time (19 minutes and 135
+CPU-minutes on 8 cores for the run kept in runs/signoff_table.md, within the budget of 150). `make layout` draws the generator with Magic
 and extracts it, and `signoff run signoff/caltide_tcgen.toml` checks it alone (DRC, LVS, the bench tcgen_alone).
 The real-number model is model/caltide.sv; `make model-test` runs its Icarus testbench and `make model` its bench
 at tt. Longer records are make targets: `make model-records` and `make model-samples` (runs/model_*.txt),
