@@ -15,6 +15,8 @@ import sys
 from . import clock, measure, model
 
 SWING = 0.65
+STEPS = 4
+TOLERANCE = 1e-3
 PAIR_GATE = re.compile(r"^d[ab][123]$")
 SHARED = ("share_c", "ICOMP")
 
@@ -73,10 +75,19 @@ def main(environment):
     trial, _, _ = without_pairs(text, 1.0)
     (folder / "share_only.spice").write_text(trial)
     share = icomp(environment, folder / "share_only.spice", folder / "share_only")
-    scale = target / share
-    final, removed, scaled = without_pairs(text, scale)
-    (folder / "cells_without_pairs.spice").write_text(final)
-    check = icomp(environment, folder / "cells_without_pairs.spice", folder / "scaled")
+    # I_COMP's node moves with the sum, and the generator's output units feel it, so the factor is found again
+    # from the scaled netlist until I_COMP agrees within TOLERANCE
+    scale, check = target / share, share
+    for step in range(STEPS):
+        final, removed, scaled = without_pairs(text, scale)
+        (folder / "cells_without_pairs.spice").write_text(final)
+        check = icomp(environment, folder / "cells_without_pairs.spice", folder / f"scaled{step}")
+        if abs(check / target - 1) <= TOLERANCE:
+            break
+        scale *= target / check
+    else:
+        raise measure.MeasureError(f"I_COMP without the pairs is {check * 1e6:.4f} uA against {target * 1e6:.4f} uA "
+                                   f"after {STEPS} steps")
     print(f"pair_units_removed = {removed}")
     print(f"share_units_scaled = {scaled}")
     print(f"share_scale = {scale:.5f}")

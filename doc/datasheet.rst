@@ -266,6 +266,10 @@ Compensation generator
      - 25,344 um2 (about 250 x 103 um)
      - signoff run of signoff/caltide_tcgen.toml
 
+With the pair's output units taken out and I_0's share scaled to the same I_COMP at 27 C, the clock at tt trims
+at the same code (68) and drifts from -4.44% at -40 C to +7.97% at 125 C, against -0.75% to +0.37% with the pair
+(make compensation, runs/compensation_tt.txt).
+
 The generator is drawn by layout/caltide_tcgen.tcl. Each pair is in common centroid with dummies inside its own
 n-tap and p-tap rings, each pair's NMOS loads are interleaved with dummies, the divider halves are interdigitated
 and the ladder has a dummy at each end. The REFGATE mirror, the PMOS bias mirror and the pool of the pair's

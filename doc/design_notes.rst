@@ -354,7 +354,7 @@ Drift of 2.39% at fast_hot (third attempt)
    curve fitted at tt leaves fast_hot's hot end high. The pairs cannot make a knee that sharp: their tap steps are
    12.5 mV where a pair steers over about 150 mV. Fix: the generator was refitted over the three corners at once.
    The model's parameter files of the three corners (model bench, block runs of the extracted generator) were
-   kept, and for each of about 330 variants of taps, share units and output units only the generator's block run
+   kept, and for each of about 430 variants of taps, share units and output units only the generator's block run
    was repeated on the schematic and the model's trim and drift were run again (a scratch search, not kept),
    ranked by the largest of drift/1.0% at tt and drift/1.5% at slow_cold and fast_hot, with the trimmed frequency
    inside 0.25% of 12 MHz. Raising the share units with the pairs' outputs looked better still (0.28/0.57/0.51%),

@@ -166,7 +166,8 @@ Review of the first cut and of the changed plan
      - The record without the pairs must scale I_0's share so that I_COMP at 27 C is equal.
      - make compensation (runs/compensation_tt.txt): the uncompensated bench (python3 -m caltide.compensation)
        finds the pairs' output units and the share's units of the extraction by their nets, and scales the share
-       by one factor found from I_COMP at 27 C with and without the pairs; the record prints both currents.
+       by one factor, found again from the scaled netlist until I_COMP at 27 C agrees within 0.1% with the pairs'
+       (34.012 against 34.016 uA); the record prints both currents.
    * - R16
      - CI already takes 158 CPU-minutes before faults, layout and model.
      - medium
