@@ -254,7 +254,9 @@ ring_law window off the end of its record
 
 ring_law stopped at 100 C at tt
    In make ring-law the 42 uA point at 100 C at tt stopped with 'timestep too small' at node vbg, while the other
-   points of that run and the slow_cold run completed. The cause was not found. The record keeps the failure.
+   points of that run and the slow_cold run completed. The cause was not found. Fix: the deck sets
+   .nodeset v(vdd12)=1.2, as the clock deck does, after the same stop at the ff_wcs crossing; make ring-law then
+   ran every point at all three corners (runs/ring_law.txt).
 
 Trim range, layout and CPU
 --------------------------
