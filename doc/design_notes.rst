@@ -372,6 +372,12 @@ Pair outputs through the share's cascode
    It changed the low half by 0.1% only, because MCZ holds share_c at vr0 for matching, not for output impedance,
    and runs at 70 mV of drain-source voltage; it moved fast_hot's drift to 1.39%. Reverted; the overlap is listed.
 
+Reference current short at the ff_wcs crossing
+   In make crossings on the refitted generator, ref_release at ff with wcs passives ended at 9.58 uA after the
+   release, under ref_release_current's 10 uA, while the other crossings and corners gave 12.2 to 15.6 uA. The loop
+   did start (0.19 uA held, then 9.58 uA); the wcs R_0 with ff devices sets a lower I_0. Not mended: the crossing is
+   no row, and it is listed in signoff/pending.
+
 CI over its CPU budget
    The CI run took 175 CPU-minutes in the caltide configuration alone (1500 s wall on eight cores), read from a
    sampler of every ngspice's CPU time: clock benches 73, supply 28, model 22, start-up 19, trimdac 12, the rest

@@ -70,14 +70,12 @@ Cw0 ICOMP REFGATE 4.35e-14
 
 def test_merged_units_joins_identical_devices_of_the_extracted_generator(tmp_path):
     text = merged(tmp_path, EXTRACTED + DAC, ".lib models/cornerMOSlv.lib mos_ff")
-    assert "X8 VSS db1 ICOMP VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=10u pre_layout=0 m=2" in text
-    assert "X9 " not in text
-    # other areas, another device; a multiplier other than 1 is left alone; the dummy goes; R and C stay
-    assert "X10 VSS db1 ICOMP VSS sg13_lv_nmos ad=0.5p" in text
-    assert "X11 ICOMP ncas share_c VSS sg13_lv_nmos w=8u l=1u m=4" in text
-    assert "X12 ICOMP ncas share_c VSS sg13_lv_nmos w=8u l=1u m=4" in text
-    assert "X2 " not in text
-    assert "XR1 VDD12 lad95 VSS rppd" in text and "Cw0 ICOMP REFGATE 4.35e-14" in text
+    # the two equal units become one; other areas, a multiplier other than 1, R and C stay; the dummy goes
+    kept = ["X8 VSS db1 ICOMP VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=10u pre_layout=0 m=2",
+            "X10 VSS db1 ICOMP VSS sg13_lv_nmos ad=0.5p", "X11 ICOMP ncas share_c VSS sg13_lv_nmos w=8u l=1u m=4",
+            "X12 ICOMP ncas share_c VSS sg13_lv_nmos w=8u l=1u m=4", "XR1 VDD12 lad95 VSS rppd", "Cw0 ICOMP REFGATE 4.35e-14"]
+    assert [line for line in kept if line not in text] == []
+    assert [name for name in ("X9 ", "X2 ") if name in text] == []
 
 
 def test_merged_units_leaves_other_cells_as_they_are(tmp_path):
