@@ -46,6 +46,17 @@ def deck(root, header, netlist, code, temperature, supply, vbg, stop=STOP, step_
     ])
 
 
+TRAN = re.compile(r"(?m)^tran \S+ (\S+)")
+
+
+def stop_of_deck(path):
+    """The stop time of the transient in a point's deck."""
+    found = TRAN.search(pathlib.Path(path).read_text())
+    if not found:
+        raise measure.MeasureError(f"{path}: no tran line")
+    return float(found[1])
+
+
 def supply_current(path, start, stop):
     """Mean current drawn from VDDH between start and stop, by the trapezoid rule."""
     rows = measure.read_columns(path, 3)
@@ -175,7 +186,7 @@ class Bench:
         measure.check_log(folder / "ngspice.log")
         if process.returncode != 0 or not (folder / "clock.txt").exists():
             raise measure.MeasureError(f"ngspice failed in {folder}")
-        return measure.clock_of_file(folder / "clock.txt", SETTLE, columns=3)
+        return measure.clock_of_file(folder / "clock.txt", stop, SETTLE, columns=3)
 
     def points(self, keys):
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:

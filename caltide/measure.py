@@ -1,5 +1,6 @@
 """Frequency, duty cycle and deviation of a clock, from its waveform as ngspice writes it."""
 
+import bisect
 import dataclasses
 import math
 import pathlib
@@ -9,6 +10,8 @@ import sys
 WINDOW_PERIODS = 8
 AGREEMENT = 2e-4
 PERIOD_SPREAD = 0.01
+RAIL_MARGIN = 0.10
+END_TOLERANCE = 1e-9
 FAILED = re.compile(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted")
 NO_OPERATING_POINT = re.compile(r"(?i)transient op failed|initial timepoint|operating point could not be simulated")
 
@@ -58,29 +61,37 @@ def check_log(path):
         raise error(f"{path}: ngspice stopped: {found[0].strip()}")
 
 
-def read_columns(path, columns):
-    """Rows of a wrdata file: time, then one value for each vector. Lines starting with # are comments."""
+def read_columns(path, columns, stop=None):
+    """Rows of a wrdata file: time, then one value for each vector. Lines starting with # are comments.
+
+    ngspice ends every line of the record, and its last time point is the stop time of the transient, so a record
+    whose last line has no end, or which ends before stop, was cut short and fails.
+    """
+    text = pathlib.Path(path).read_text()
+    if text and not text.endswith("\n"):
+        raise MeasureError(f"{path}: the record ends inside its last line")
     rows = []
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            words = line.split()
-            if not words or words[0].startswith("#"):
-                continue
-            if len(words) != 2 * columns:
-                raise MeasureError(f"{path}:{number}: {len(words)} fields where {2 * columns} were expected")
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-            # wrdata repeats the time before every vector
-            if any(values[index] != values[0] for index in range(0, len(values), 2)):
-                raise MeasureError(f"{path}:{number}: the time columns disagree")
-            rows.append([values[0], *values[1::2]])
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 2 * columns:
+            raise MeasureError(f"{path}:{number}: {len(words)} fields where {2 * columns} were expected")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        # wrdata repeats the time before every vector
+        if any(values[index] != values[0] for index in range(0, len(values), 2)):
+            raise MeasureError(f"{path}:{number}: the time columns disagree")
+        rows.append([values[0], *values[1::2]])
     if len(rows) < 2:
         raise MeasureError(f"{path}: no waveform")
     for before, after in zip(rows, rows[1:]):
         if after[0] < before[0]:
             raise MeasureError(f"{path}: time runs backwards at {after[0]:g} s")
+    if stop is not None and rows[-1][0] < stop * (1 - END_TOLERANCE):
+        raise MeasureError(f"{path}: the record ends at {rows[-1][0]:g} s, before its stop time of {stop:g} s")
     return rows
 
 
@@ -101,8 +112,10 @@ def settled_clock(times, values, threshold, skip=0.0):
 
     Windows of eight periods are laid back from the last rising edge. The last two must agree within 0.02%, and
     from the first pair of successive windows that agree, every period must lie within 1% of the last two windows'
-    mean, so that a runt pulse, a missing edge or a drift after an early agreement fails. The frequency is that of
-    the last window, and the duty cycle is the mean over its periods.
+    mean, so that a runt pulse, a missing edge or a drift after an early agreement fails. Each of those periods must
+    also swing to within 10% of each rail, the rail being twice the threshold, so that a ripple about the threshold
+    or a partial swing fails. The frequency is that of the last window, and the duty cycle is the mean over its
+    periods.
     """
     rising, falling = crossings(times, values, threshold)
     rising = [moment for moment in rising if moment >= skip]
@@ -122,7 +135,20 @@ def settled_clock(times, values, threshold, skip=0.0):
     for begin, end in zip(edges, edges[1:]):
         if abs((end - begin) / mean - 1) > PERIOD_SPREAD:
             raise MeasureError(f"the period from {begin:g} s is {(end - begin) / mean - 1:+.2%} off the settled mean")
+        low, high = swing(times, values, begin, end)
+        rail = 2 * threshold
+        if low > RAIL_MARGIN * rail or high < (1 - RAIL_MARGIN) * rail:
+            raise MeasureError(f"the period from {begin:g} s swings from {low:.3f} to {high:.3f} V, "
+                               f"not within {RAIL_MARGIN:.0%} of each rail of 0 and {rail:.3f} V")
     return Clock(frequencies[-1], duty(rising, falling, bounds[-2], bounds[-1]), bounds[-2], bounds[-1], settled)
+
+
+def swing(times, values, start, stop):
+    """Lowest and highest sample from start to stop."""
+    window = values[bisect.bisect_left(times, start):bisect.bisect_right(times, stop)]
+    if not window:
+        raise MeasureError(f"no sample from {start:g} to {stop:g} s")
+    return min(window), max(window)
 
 
 def duty(rising, falling, start, stop):
@@ -137,9 +163,12 @@ def duty(rising, falling, start, stop):
     return sum(highs) / len(highs)
 
 
-def clock_of_file(path, skip=0.0, columns=2):
-    """A settled clock from a wrdata file of v(clk), v(vdd12) and perhaps more, crossing at half of the mean VDD12."""
-    rows = read_columns(path, columns)
+def clock_of_file(path, stop, skip=0.0, columns=2):
+    """A settled clock from a wrdata file of v(clk), v(vdd12) and perhaps more, crossing at half of the mean VDD12.
+
+    stop is the stop time of the transient that wrote the record.
+    """
+    rows = read_columns(path, columns, stop)
     times = [row[0] for row in rows]
     kept = [row[2] for row in rows if row[0] >= skip]
     if not kept:

@@ -320,7 +320,8 @@ class Blocks:
         else:
             ratio = tail / RING_SUPPLY_POINT[0]
             slowest = RING_MARGIN * centre * ratio ** (0.8 if ratio < 1 else 0.7) * (0.94 if temperature < RING_SUPPLY_POINT[1] else 1.0)
-        stop = RING_SKIP + RING_PERIODS / slowest
+        # the record must reach exactly the stop time that the deck gives
+        stop = float(f"{RING_SKIP + RING_PERIODS / slowest:.4g}")
         control = ["save v(clk) v(vdd12) v(vbp)", f"option temp={temperature:g}",
                    f"tran 0.2n {stop:.4g} 0 1n", "wrdata ring.txt v(clk) v(vdd12) v(vbp)"]
         parameters = {"tail": f"{tail:.6e}", "vdd12": f"{vdd12:.6f}"}
@@ -328,7 +329,7 @@ class Blocks:
         text = self.deck(f"caltide model: ring at {self.corner}, {tail * 1e6:g} uA, {temperature:g} C", "model_ring.cir",
                          parameters, control)
         path = self.simulate(name, text, "ring.txt")
-        settled = measure.clock_of_file(path, RING_SKIP, columns=3)
+        settled = measure.clock_of_file(path, stop, RING_SKIP, columns=3)
         rows = measure.read_columns(path, 3)
         supply = mean_between(rows, 2, settled.start, settled.stop)
         swing = supply - mean_between(rows, 3, settled.start, settled.stop)

@@ -22,7 +22,8 @@ def main(folders):
             log = (path / "ngspice.log").read_text(errors="replace") if (path / "ngspice.log").exists() else ""
             note = "ngspice stopped: " + measure.FAILED.search(log)[0].strip() if measure.FAILED.search(log) else ""
             try:
-                found = measure.clock_of_file(path / "clock.txt", clock.SETTLE, columns=3)
+                found = measure.clock_of_file(path / "clock.txt", clock.stop_of_deck(path / "clock.sp"), clock.SETTLE,
+                                              columns=3)
                 print(f"{code:>5} {temperature:>7g} {supply:>6g} {found.frequency / 1e6:>10.5f} {found.duty * 100:>8.3f}  {note}")
             except (OSError, measure.MeasureError) as error:
                 print(f"{code:>5} {temperature:>7g} {supply:>6g} {'':>10} {'':>8}  {note or error}")

@@ -2,16 +2,18 @@ import pathlib
 
 import pytest
 
-from caltide import measure, summary
+from caltide import clock, measure, summary
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def point(folder, name, case=None, log=""):
+    """A point's run folder: its deck, whose record of 40 periods at 12 MHz stops at 40 / 12 MHz, record and log."""
     place = folder / name
     place.mkdir()
     if case:
         (place / "clock.txt").symlink_to(CASES / case)
+        (place / "clock.sp").write_text(clock.deck("project", "header.spice", "cells.spice", 57, 27.0, 3.3, 1.2, 40 / 12e6))
     (place / "ngspice.log").write_text(log)
 
 
