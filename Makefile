@@ -9,6 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists layout layout-png test unit signoff clock pending record compensation ring-law crossings clean \
+	reltol swing-offsets ring-sizes generator-fit \
 	model-test model model-records model-samples startup-record plots
 
 all: netlists
@@ -96,14 +97,17 @@ runs/compensation_tt.txt: build/compensation.clock.txt build/compensation.uncomp
 	    build/signoff/compensation.uncompensated/spec/uncompensated/tt; } | sed 's#$(CURDIR)/##g' > $@
 
 ring-law: netlists layout
-	{ echo "Written by make ring-law: signoff sim of the bench ring_law at each corner."; \
+	-printf '%s\n' tt slow_cold fast_hot | xargs -P 3 -I{} sh -c 'signoff sim signoff/caltide.toml ring_law --corner {} \
+	  --out build/signoff/ring_law.{} > build/ring_law.{}.txt 2>&1'
+	{ echo "Written by make ring-law: signoff sim of the bench ring_law at each corner, then the rows of"; \
+	  echo "benches/ring_law_table.awk and one row a tail current from benches/ring_law_summary.awk."; \
 	  for corner in tt slow_cold fast_hot; do \
-	    signoff sim signoff/caltide.toml ring_law --corner $$corner --out build/signoff/ring_law.$$corner; \
-	  done; \
-	  for corner in tt slow_cold fast_hot; do \
-	    echo; echo "$$corner: tail_ua temp_c freq_mhz dev_pct swing_v diode_share ring_tail_headroom_v"; \
+	    echo; cat build/ring_law.$$corner.txt; \
+	    echo; echo "$$corner: tail_ua temp_c freq_mhz dev_pct swing_v diode_share ring_tail_headroom_v k_ratio"; \
 	    awk -f benches/ring_law_table.awk build/signoff/ring_law.$$corner/spec/ring_law/$$corner/run.log; \
-	  done; } > runs/ring_law.txt 2>&1
+	    echo; awk -f benches/ring_law_table.awk build/signoff/ring_law.$$corner/spec/ring_law/$$corner/run.log \
+	      | awk -f benches/ring_law_summary.awk; \
+	  done; } 2>&1 | sed 's#$(CURDIR)/##g' > runs/ring_law.txt
 
 # the model's trim curve, temperature curve and trim search at every code, each corner from its own block runs
 MODEL_RECORDS := trim_curve temperature_curve trim_search
@@ -130,7 +134,7 @@ model-samples: netlists layout
 # the crossings of transistors against passives, from a configuration that CI does not run
 crossings: netlists layout
 	for corner in ss_bcs ff_wcs ff_hot_low; do \
-	  { for bench in ldo_loop trimdac ref_release bias_loop ring_law clock; do \
+	  { for bench in ldo_loop trimdac tcgen_alone ref_release bias_loop ring_law clock; do \
 	      signoff sim crossings/caltide_crossings.toml $$bench --corner $$corner --out build/signoff/crossings.$$bench.$$corner; \
 	    done; } > build/crossings.$$corner.txt 2>&1 & \
 	done; wait
@@ -151,3 +155,71 @@ plots:
 
 clean:
 	rm -rf build
+
+# ring sizing variants at tt, each a sed on the ring's netlist alone, from a configuration that CI does not run
+# the replica in rbias keeps its own load, so a ring load weaker than the replica's sets the cell's low level below VBP
+RING_SIZES := as_built pairs_x4 loads_narrow pairs_x4_loads_narrow
+RING_PAIRS_X4 := /^XMP[123][AB] /s/w=6u l=0.5u ng=3/w=24u l=0.5u ng=12/
+RING_LOADS_NARROW := /^XM[DB][123][AB] /s/w=3.6u l=1u/w=3u l=1u/
+RING_SED_as_built :=
+RING_SED_pairs_x4 := $(RING_PAIRS_X4)
+RING_SED_loads_narrow := $(RING_LOADS_NARROW)
+RING_SED_pairs_x4_loads_narrow := $(RING_PAIRS_X4);$(RING_LOADS_NARROW)
+
+ring-sizes: netlists layout
+	$(foreach variant,$(RING_SIZES),rm -rf build/sizing/$(variant) && mkdir -p build/sizing/$(variant) && \
+	  cp $(NETLISTS) build/sizing/$(variant)/ && \
+	  sed -e '$(RING_SED_$(variant))' build/xschem/caltide_ring.spice > build/sizing/$(variant)/caltide_ring.spice &&) true
+	@for variant in $(filter-out as_built,$(RING_SIZES)); do \
+	  ! cmp -s build/xschem/caltide_ring.spice build/sizing/$$variant/caltide_ring.spice || \
+	    { echo "the sed of $$variant changed nothing"; exit 1; }; \
+	done
+	-printf '%s\n' $(RING_SIZES) | xargs -P 3 -I{} sh -c 'signoff sim sizing/caltide_ring_sizes.toml ring_law --corner tt \
+	  -D variant={} --out build/signoff/sizing.{} > build/sizing/{}.txt 2>&1'
+	{ echo "Written by make ring-sizes: signoff sim of the bench ring_law of sizing/caltide_ring_sizes.toml at tt for the"; \
+	  echo "built ring and each variant, whose sed on the ring's netlist is listed below, then the rows of"; \
+	  echo "benches/ring_law_table.awk and one row a tail current from benches/ring_law_summary.awk."; echo; \
+	  $(foreach variant,$(RING_SIZES),echo "$(variant): sed '$(RING_SED_$(variant))'";) \
+	  for variant in $(RING_SIZES); do \
+	    log=build/signoff/sizing.$$variant/spec/ring_law/tt/run.log; \
+	    echo; cat build/sizing/$$variant.txt; \
+	    echo; echo "$$variant: tail_ua temp_c freq_mhz dev_pct swing_v diode_share ring_tail_headroom_v k_ratio"; \
+	    awk -f benches/ring_law_table.awk $$log; \
+	    echo; awk -f benches/ring_law_table.awk $$log | awk -f benches/ring_law_summary.awk; \
+	  done; } 2>&1 | sed 's#$(CURDIR)/##g' > runs/ring_sizes.txt
+
+# one point at tt at the configuration's reltol and at 1e-3, for the choice of reltol
+reltol: netlists layout
+	{ echo "Written by make reltol: signoff sim of the bench reltol (python3 -m caltide.tolerance) at tt."; echo; \
+	  signoff sim signoff/caltide.toml reltol --corner tt --out build/signoff/reltol.tt; } 2>&1 | sed 's#$(CURDIR)/##g' > runs/reltol_tt.txt
+
+# the model's trimmed curves for a range of V_OFF at the corners and crossings, against tt's, and at V_OFF = 0
+# against the whole macro's curves in the clock records
+OFFSET_CORNERS := tt slow_cold fast_hot
+OFFSET_CROSSINGS := ss_bcs ff_wcs ff_hot_low
+offsets_of = build/signoff/offsets.$(1)/spec/model_offsets/$(1)/offsets.txt
+
+swing-offsets: netlists layout
+	-printf '%s\n' $(OFFSET_CORNERS) | xargs -P 3 -I{} sh -c 'signoff sim signoff/caltide.toml model_offsets --corner {} \
+	  --out build/signoff/offsets.{} > build/offsets.{}.txt 2>&1'
+	-printf '%s\n' $(OFFSET_CROSSINGS) | xargs -P 3 -I{} sh -c 'signoff sim crossings/caltide_crossings.toml model_offsets \
+	  --corner {} --out build/signoff/offsets.{} > build/offsets.{}.txt 2>&1'
+	{ echo "Written by make swing-offsets: signoff sim of the bench model_offsets (python3 -m caltide.model --swing-offsets)"; \
+	  echo "at each corner of signoff/caltide.toml and each crossing of crossings/caltide_crossings.toml, then"; \
+	  echo "python3 -m caltide.estimate over their offsets.txt and the clock lines of runs/clock_corners.txt and runs/crossings.txt."; \
+	  for corner in $(OFFSET_CORNERS) $(OFFSET_CROSSINGS); do echo; cat build/offsets.$$corner.txt; done; \
+	  for corner in $(OFFSET_CORNERS) $(OFFSET_CROSSINGS); do echo; cat $(call offsets_of,$$corner); done; echo; \
+	  $(PYTHON) -m caltide.estimate $(foreach corner,$(OFFSET_CORNERS) $(OFFSET_CROSSINGS),$(corner)=$(call offsets_of,$(corner))) \
+	    MACRO=runs/clock_corners.txt MACRO=runs/crossings.txt; } 2>&1 | sed 's#$(CURDIR)/##g' > runs/swing_offsets.txt
+
+# the generator's variants through the model at the three corners, ranked, from the schematic as built
+fit_of = build/signoff/fit.$(1)/spec/generator_fit/$(1)/fit.txt
+
+generator-fit: netlists layout
+	-printf '%s\n' tt slow_cold fast_hot | xargs -P 3 -I{} sh -c 'signoff sim signoff/caltide.toml generator_fit --corner {} \
+	  --out build/signoff/fit.{} > build/fit.{}.txt 2>&1'
+	{ echo "Written by make generator-fit: signoff sim of the bench generator_fit (python3 -m caltide.fit) at each corner,"; \
+	  echo "then python3 -m caltide.fit --rank over their fit.txt."; \
+	  for corner in tt slow_cold fast_hot; do echo; cat build/fit.$$corner.txt; done; echo; \
+	  $(PYTHON) -m caltide.fit --rank $(foreach corner,tt slow_cold fast_hot,$(call fit_of,$(corner))); \
+	  for corner in tt slow_cold fast_hot; do echo; cat $(call fit_of,$$corner); done; } 2>&1 | sed 's#$(CURDIR)/##g' > runs/generator_fit.txt

@@ -1,13 +1,12 @@
-* caltide replica-bias loop gain, codes 0 and 127, loop broken between OTAOUT and SINKGATE
+* caltide replica-bias loop gain, codes 0 and 127, loop broken between OTAOUT and SINKGATE, dac fed by the generator
 
 vddh vddh 0 {vdd}
 vbandgap bandgap 0 {vbg}
 rbandgap bandgap vbg 10k
 xldo vddh vbg vdd12 vdd12 0 caltide_ldo
 
-* i_comp drawn from the trim dac input diode; code 0 on 34 uA and code 127 on 52 uA give a tail of
-* about 25 and 65 uA, the ends that the macro can meet
-icomp icomp 0 34u
+* the dac is fed by the generator at the swing that this loop sets, as in the macro
+xgen vdd12 0 icomp vbp ref ref caltide_tcgen
 xtrim vdd12 0 icomp vbn t0 t1 t2 t3 t4 t5 t6 caltide_trimdac
 vcode code 0 0
 rt0 code t0 1k
@@ -23,9 +22,31 @@ xring vdd12 0 vbn vbp outp outn caltide_ring
 xd2s vdd12 0 outp outn clk caltide_d2s
 cclk clk 0 100f
 
+* wire loads of the top level
+xwire_icomp icomp 0 cparasitic c=10f
+xwire_vbn vbn 0 cparasitic c=25f
+xwire_vbp vbp 0 cparasitic c=30f
+
 * middlebrook double injection at the break, one source at a time
 vinject sinkgate otaout dc 0 ac 0
 iinject 0 sinkgate dc 0 ac 0
+
+* the extracted generator names nets, not devices: a copy of each pair tail (and of R_0's ota tail) outside
+* the circuit, held by controlled sources at the tail's own gate, source and drain voltages, gives its vdsat
+ecs cs 0 vdd12 0 1
+ecg1 cg1 0 xgen.pbias 0 1
+ecd1 cd1 0 xgen.ts1 0 1
+ecd2 cd2 0 xgen.ts2 0 1
+ecd3 cd3 0 xgen.ts3 0 1
+ecg4 cg4 0 xgen.nbr 0 1
+ecd4 cd4 0 xgen.ota_s 0 1
+xcopy1 cd1 cg1 cs cs sg13_lv_pmos w=2u l=2u ng=1 m=1
+xcopy2 cd2 cg1 cs cs sg13_lv_pmos w=2u l=2u ng=1 m=1
+xcopy3 cd3 cg1 cs cs sg13_lv_pmos w=2u l=2u ng=1 m=1
+xcopy4 cd4 cg4 cs cs sg13_lv_pmos w=2u l=1u ng=1 m=1
+
+* the operating point of the bias core with the extracted generator can fail to converge from zero; the rail is known
+.nodeset v(vdd12)=1.2
 
 .control
 set num_threads=1
@@ -33,10 +54,8 @@ set num_threads=1
 * loop gain at the corner's temperature
 foreach code 0 127
   if $code = 0
-    alter icomp dc=34u
     alter vcode dc=0
   else
-    alter icomp dc=52u
     alter vcode dc=1.2
   end
   op
@@ -69,19 +88,18 @@ foreach code 0 127
   destroy all
 end
 
-* working point at both ends of the temperature range
-foreach celsius -40 125
+* working point at both ends of the temperature range and at 27 c, at the tail currents that the generator gives
+foreach celsius -40 27 125
   option temp=$celsius
   foreach code 0 127
     if $code = 0
-      alter icomp dc=34u
       alter vcode dc=0
     else
-      alter icomp dc=52u
       alter vcode dc=1.2
     end
     op
     let iref_ua = 1e6 * @n.xbias.xmref.nsg13_lv_nmos[ids]
+    let icomp_ua = 1e6 * (abs(@n.xtrim.xmin.nsg13_lv_pmos[ids]) + abs(@n.xtrim.xminx.nsg13_lv_pmos[ids]))
     let vbp_v = v(vbp)
     let swing_v = v(vdd12) - v(vbp)
     let diode_share = @n.xbias.xmrd.nsg13_lv_pmos[ids] / @n.xbias.xmrt.nsg13_lv_nmos[ids]
@@ -90,8 +108,19 @@ foreach celsius -40 125
     let ring_tail_headroom_v = @n.xring.xmt1.nsg13_lv_nmos[vds] - @n.xring.xmt1.nsg13_lv_nmos[vdss]
     let replica_tail_headroom_v = @n.xbias.xmrt.nsg13_lv_nmos[vds] - @n.xbias.xmrt.nsg13_lv_nmos[vdss]
     let ota_tail_headroom_v = abs(@n.xbias.xmo5.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmo5.nsg13_lv_pmos[vdss])
+    let pair1_tail_vds_v = v(vdd12) - v(xgen.ts1)
+    let pair2_tail_vds_v = v(vdd12) - v(xgen.ts2)
+    let pair3_tail_vds_v = v(vdd12) - v(xgen.ts3)
+    let ref_ota_tail_vds_v = v(vdd12) - v(xgen.ota_s)
+    let pair1_tail_headroom_v = pair1_tail_vds_v - abs(@n.xcopy1.nsg13_lv_pmos[vdss])
+    let pair2_tail_headroom_v = pair2_tail_vds_v - abs(@n.xcopy2.nsg13_lv_pmos[vdss])
+    let pair3_tail_headroom_v = pair3_tail_vds_v - abs(@n.xcopy3.nsg13_lv_pmos[vdss])
+    let ref_ota_tail_headroom_v = ref_ota_tail_vds_v - abs(@n.xcopy4.nsg13_lv_pmos[vdss])
     echo "temp_c = $celsius code = $code"
-    print iref_ua vbp_v swing_v diode_share replica_low_mv vbp_copy_mv ring_tail_headroom_v replica_tail_headroom_v ota_tail_headroom_v
+    print icomp_ua iref_ua vbp_v swing_v diode_share replica_low_mv vbp_copy_mv
+    print ring_tail_headroom_v replica_tail_headroom_v ota_tail_headroom_v
+    print pair1_tail_vds_v pair2_tail_vds_v pair3_tail_vds_v ref_ota_tail_vds_v
+    print pair1_tail_headroom_v pair2_tail_headroom_v pair3_tail_headroom_v ref_ota_tail_headroom_v
     destroy all
   end
 end

@@ -23,31 +23,23 @@ rtrim4 trim4 0 1k
 rtrim5 trim5 0 1k
 rtrim6 trim6 vdd12 1k
 
-* R_0 as drawn, ten rppd segments of 21.4 um, at 0.6 V: the extracted generator's own resistor
-* segments carry no names that a probe could reach
-vr0copy r0copy0 0 0.6
-xr0copy1 r0copy0 r0copy1 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy2 r0copy1 r0copy2 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy3 r0copy2 r0copy3 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy4 r0copy3 r0copy4 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy5 r0copy4 r0copy5 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy6 r0copy5 r0copy6 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy7 r0copy6 r0copy7 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy8 r0copy7 r0copy8 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy9 r0copy8 r0copy9 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy10 r0copy9 0 0 rppd w=1u l=21.4u m=1 b=0
+* R_0 as drawn below the offset tap, two rppd segments of 11.16 um, at 0.1 V: the extracted generator's own
+* resistor segments carry no names that a probe could reach
+vr0copy r0copy0 0 0.1
+xr0copy1 r0copy0 r0copy1 0 rppd w=1u l=11.16u m=1 b=0
+xr0copy2 r0copy1 0 0 rppd w=1u l=11.16u m=1 b=0
 
 .control
 set num_threads=1
-save v(vdd12) v(xgen.vr0) v(vbp) i(vr0copy)
+save v(vdd12) v(xgen.r0top) v(xgen.vr0) v(vbp) i(vr0copy)
 op
-let r0_ohm = 0.6 / abs(i(vr0copy))
+let r0_ohm = 0.1 / abs(i(vr0copy))
 set r0_ohm = "$&r0_ohm"
 
 * nothing oscillates in the core, so a coarse step is enough
 tran 1u 1.2m 0 1u
 
-let i0 = (v(vdd12) - v(xgen.vr0)) / $r0_ohm
+let i0 = (v(xgen.r0top) - v(xgen.vr0)) / $r0_ohm
 meas tran i0_end find i0 at=1.2m
 meas tran vdd12_end find v(vdd12) at=1.2m
 meas tran vbp_end find v(vbp) at=1.2m

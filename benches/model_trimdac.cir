@@ -1,6 +1,6 @@
 * caltide model block run: trim dac fed by the generator at a fixed swing, loaded by the replica bias, every code
-* in one sweep. The dac's input diode is 260 fingers below code 64 and 193 above, so I_COMP's node sits at another
-* voltage in each half, and the generator's output units, which have no cascode, give another current there
+* in one sweep. The dac's input diode is 288 fingers below code 64 and 220 above, so I_COMP's node sits at another
+* voltage in each half; the table carries what the generator gives there
 
 vddh vddh 0 {vddh}
 vbandgap bandgap 0 {vbg}

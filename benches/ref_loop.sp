@@ -29,19 +29,17 @@ rtrim6 trim6 vdd12 1k
 vinject refgate refout dc 0 ac 0
 iinject 0 refgate dc 0 ac 0
 
-* R_0 as drawn, ten rppd segments of 21.4 um, at 0.6 V: the extracted generator's own resistor
-* segments carry no names that a probe could reach
-vr0copy r0copy0 0 0.6
-xr0copy1 r0copy0 r0copy1 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy2 r0copy1 r0copy2 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy3 r0copy2 r0copy3 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy4 r0copy3 r0copy4 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy5 r0copy4 r0copy5 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy6 r0copy5 r0copy6 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy7 r0copy6 r0copy7 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy8 r0copy7 r0copy8 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy9 r0copy8 r0copy9 0 rppd w=1u l=21.4u m=1 b=0
-xr0copy10 r0copy9 0 0 rppd w=1u l=21.4u m=1 b=0
+* R_0 as drawn below the offset tap, two rppd segments of 11.16 um, at 0.1 V: the extracted generator's own
+* resistor segments carry no names that a probe could reach
+vr0copy r0copy0 0 0.1
+xr0copy1 r0copy0 r0copy1 0 rppd w=1u l=11.16u m=1 b=0
+xr0copy2 r0copy1 0 0 rppd w=1u l=11.16u m=1 b=0
+
+* the OTA tail as drawn (MOT), held at the extracted tail's gate, source and drain voltages, gives its vdsat
+ecs cs 0 vdd12 0 1
+ecg cg 0 xgen.nbr 0 1
+ecd cd 0 xgen.ota_s 0 1
+xtailcopy cd cg cs cs sg13_lv_pmos w=2u l=1u ng=1 m=1
 
 * the operating point of the bias core with the extracted generator can fail to converge from zero; the rail is known
 .nodeset v(vdd12)=1.2
@@ -51,12 +49,12 @@ set num_threads=1
 foreach celsius -40 27 125
   option temp=$celsius
   op
-  let i0_ua = 1e6 * (v(vdd12) - v(xgen.vr0)) * abs(i(vr0copy)) / 0.6
+  let i0_ua = 1e6 * (v(xgen.r0top) - v(xgen.vr0)) * abs(i(vr0copy)) / 0.1
   let vsw_v = v(vdd12) - v(vbp)
-  * the extracted generator names nets, not devices, so the OTA tail's drain-source voltage stands for its headroom
   let ota_tail_vds_v = v(vdd12) - v(xgen.ota_s)
+  let ota_tail_headroom_v = ota_tail_vds_v - abs(@n.xtailcopy.nsg13_lv_pmos[vdss])
   echo "temp_c = $celsius"
-  print i0_ua vsw_v ota_tail_vds_v
+  print i0_ua vsw_v ota_tail_vds_v ota_tail_headroom_v
 
   alter vinject acmag=1
   alter iinject acmag=0

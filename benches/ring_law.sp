@@ -3,6 +3,8 @@
 vddh vddh 0 {vdd}
 vbandgap bandgap 0 {vbg}
 rbandgap bandgap vbg 10k
+* the chip bandgap's output capacitance; without it the 42 uA point at 100 C at tt stopped at node vbg
+cbandgap vbg 0 1p
 xldo vddh vbg vdd12 vdd12 0 caltide_ldo
 
 iref vdd12 vbn 42u
@@ -23,10 +25,11 @@ cclk clk 0 100f
 
 .control
 set num_threads=1
-foreach tail 42 27 60
+foreach tail 42 18 22 27 60
   let tail_a = $tail * 1e-6
   alter iref dc=$&tail_a
   let f27 = 0
+  let k27 = 0
   foreach celsius 27 -40 -15 5 50 75 100 125
     option temp=$celsius
 
@@ -60,13 +63,16 @@ foreach tail 42 27 60
     let swing_v = vdd12_v - vbp_v
     let low_mv = 1000 * (low_v - vbp_v)
     let replica_low_mv = 1000 * (rep_v - vbp_v)
+    let k = $tail / (freq_mhz * swing_v)
     if $celsius = 27
       let f27 = freq_mhz
+      let k27 = k
     end
     let dev_pct = 100 * (freq_mhz / f27 - 1)
+    let k_ratio = k / k27
 
     echo "tail_ua = $tail temp_c = $celsius"
-    print freq_mhz dev_pct swing_v diode_share low_mv replica_low_mv ring_tail_headroom_v settle_pct
+    print freq_mhz dev_pct swing_v diode_share low_mv replica_low_mv ring_tail_headroom_v settle_pct k_ratio
     destroy all
   end
 end

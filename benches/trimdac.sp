@@ -1,27 +1,37 @@
-* caltide trim dac over all 128 codes, fixed i_comp of 35 uA, i_ref into a copy of the rbias tail diode
+* caltide trim dac over all 128 codes inside the bias core: fed by the generator, loaded by rbias, loop closed
 
 vddh vddh 0 {vdd}
 vbandgap bandgap 0 {vbg}
 rbandgap bandgap vbg 10k
 xldo vddh vbg vdd12 vdd12 0 caltide_ldo
 
+xgen vdd12 0 icomp vbp ref ref caltide_tcgen
+vcomp icomp_dac icomp 0
 vsupply vdd12 dacsupply 0
-icomp icomp 0 35u
-xdac dacsupply 0 icomp iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 caltide_trimdac
+xdac dacsupply 0 icomp_dac iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 caltide_trimdac
 vout iref vbn 0
-xtail vbn vbn 0 0 sg13_lv_nmos w=24u l=3u ng=4 m=1
+xbias vdd12 0 vbn vbp sink sink caltide_rbias
 
-* the sweep source counts the codes, and each bit source ramps from one code's bit to the next
-* one's over a whole count; a bit that drops at once made the ldo's operating point fall back
-* to gmin stepping at every such code at slow_cold
+* wire loads of the top level, and the ring's gates on its bias lines
+xwire_icomp icomp 0 cparasitic c=10f
+xwire_vbn vbn 0 cparasitic c=25f
+xwire_vbp vbp 0 cparasitic c=30f
+cring_vbn vbn 0 1.5p
+cring_vbp vbp 0 150f
+
+* the sweep source counts the codes and every bit switches at once; bits ramped over a count gave steps
+* that agreed within 0.001% at six times the cpu time. The sweep runs codes 1, 0, 1, 2 ... 127 and drops its
+* first point, because an operating point found from scratch at ff and 27 C sat 0.12% off the swept curve
+.func bitof(n, d) {floor(n / d) - 2 * floor(n / (2 * d))}
+.func codeof(n) {abs(floor(n + 0.5) - 1)}
 vcount count 0 0
-bcode0 code0 0 v = 1.2 * ((1 - (v(count) - floor(v(count)))) * (floor((floor(v(count))) / 1) - 2 * floor((floor(v(count))) / 2)) + (v(count) - floor(v(count))) * (floor((floor(v(count)) + 1) / 1) - 2 * floor((floor(v(count)) + 1) / 2)))
-bcode1 code1 0 v = 1.2 * ((1 - (v(count) - floor(v(count)))) * (floor((floor(v(count))) / 2) - 2 * floor((floor(v(count))) / 4)) + (v(count) - floor(v(count))) * (floor((floor(v(count)) + 1) / 2) - 2 * floor((floor(v(count)) + 1) / 4)))
-bcode2 code2 0 v = 1.2 * ((1 - (v(count) - floor(v(count)))) * (floor((floor(v(count))) / 4) - 2 * floor((floor(v(count))) / 8)) + (v(count) - floor(v(count))) * (floor((floor(v(count)) + 1) / 4) - 2 * floor((floor(v(count)) + 1) / 8)))
-bcode3 code3 0 v = 1.2 * ((1 - (v(count) - floor(v(count)))) * (floor((floor(v(count))) / 8) - 2 * floor((floor(v(count))) / 16)) + (v(count) - floor(v(count))) * (floor((floor(v(count)) + 1) / 8) - 2 * floor((floor(v(count)) + 1) / 16)))
-bcode4 code4 0 v = 1.2 * ((1 - (v(count) - floor(v(count)))) * (floor((floor(v(count))) / 16) - 2 * floor((floor(v(count))) / 32)) + (v(count) - floor(v(count))) * (floor((floor(v(count)) + 1) / 16) - 2 * floor((floor(v(count)) + 1) / 32)))
-bcode5 code5 0 v = 1.2 * ((1 - (v(count) - floor(v(count)))) * (floor((floor(v(count))) / 32) - 2 * floor((floor(v(count))) / 64)) + (v(count) - floor(v(count))) * (floor((floor(v(count)) + 1) / 32) - 2 * floor((floor(v(count)) + 1) / 64)))
-bcode6 code6 0 v = 1.2 * ((1 - (v(count) - floor(v(count)))) * (floor((floor(v(count))) / 64) - 2 * floor((floor(v(count))) / 128)) + (v(count) - floor(v(count))) * (floor((floor(v(count)) + 1) / 64) - 2 * floor((floor(v(count)) + 1) / 128)))
+bcode0 code0 0 v = 1.2 * bitof(codeof(v(count)), 1)
+bcode1 code1 0 v = 1.2 * bitof(codeof(v(count)), 2)
+bcode2 code2 0 v = 1.2 * bitof(codeof(v(count)), 4)
+bcode3 code3 0 v = 1.2 * bitof(codeof(v(count)), 8)
+bcode4 code4 0 v = 1.2 * bitof(codeof(v(count)), 16)
+bcode5 code5 0 v = 1.2 * bitof(codeof(v(count)), 32)
+bcode6 code6 0 v = 1.2 * bitof(codeof(v(count)), 64)
 rcode0 code0 trim0 1k
 rcode1 code1 trim1 1k
 rcode2 code2 trim2 1k
@@ -30,80 +40,134 @@ rcode4 code4 trim4 1k
 rcode5 code5 trim5 1k
 rcode6 code6 trim6 1k
 
+* the corner's temperature, read back so that it is not swept twice
+btemp celsius 0 v = temper
+
+* the operating point of the bias core with the extracted generator can fail to converge from zero; the rail is known
+.nodeset v(vdd12)=1.2
+
 .control
 set num_threads=1
-save i(vout) i(vsupply) v(icomp) v(vbn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+save i(vout) i(vcomp) i(vsupply) v(vdd12) v(vbp) v(icomp) v(vbn) v(celsius)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdac.gate0) v(xdac.gate1) v(xdac.gate2) v(xdac.gate3) v(xdac.gate4) v(xdac.gate5) v(xdac.gate6)
+set figures = ( step_max_pct step_min_pct dnl_max_lsb inl_max_lsb monotonic ratio_code0 ratio_code127 gain_code64
++ step_msb_pct fstep_max_pct fstep_min_pct fstep_msb_pct fratio_code0 fratio_code127 icomp_msb_pct switch_drop_mv
++ drain_offset_min_mv drain_offset_max_mv own_current_ua start_offset_pct mstep_max_pct mstep_min_pct )
 
-* the corner's own temperature, then both ends of the range
-foreach pass 1 2 3
+* the corner's own temperature, both ends of the range and the trim temperature; a pass at the corner's
+* own temperature is not run again but takes the first pass's figures
+foreach pass 1 2 3 4
   set suffix = ""
+  set celsius = 0
   if $pass = 2
-    option temp=-40
     set suffix = "_cold"
+    set celsius = -40
   end
   if $pass = 3
-    option temp=125
     set suffix = "_hot"
+    set celsius = 125
   end
-  dc vcount 0 127 0.25
-
-  * a gate line of a bit that is off sits at vdd12 and is left out; trim6's line is on while the bit is low
-  let line_drop = abs(v(xdac.gate0) - v(icomp)) * v(code0) / 1.2
-  let line_drop = line_drop + (abs(v(xdac.gate1) - v(icomp)) * v(code1) / 1.2 - line_drop) * (abs(v(xdac.gate1) - v(icomp)) * v(code1) / 1.2 gt line_drop)
-  let line_drop = line_drop + (abs(v(xdac.gate2) - v(icomp)) * v(code2) / 1.2 - line_drop) * (abs(v(xdac.gate2) - v(icomp)) * v(code2) / 1.2 gt line_drop)
-  let line_drop = line_drop + (abs(v(xdac.gate3) - v(icomp)) * v(code3) / 1.2 - line_drop) * (abs(v(xdac.gate3) - v(icomp)) * v(code3) / 1.2 gt line_drop)
-  let line_drop = line_drop + (abs(v(xdac.gate4) - v(icomp)) * v(code4) / 1.2 - line_drop) * (abs(v(xdac.gate4) - v(icomp)) * v(code4) / 1.2 gt line_drop)
-  let line_drop = line_drop + (abs(v(xdac.gate5) - v(icomp)) * v(code5) / 1.2 - line_drop) * (abs(v(xdac.gate5) - v(icomp)) * v(code5) / 1.2 gt line_drop)
-  let line_drop = line_drop + (abs(v(xdac.gate6) - v(icomp)) * (1.2 - v(code6)) / 1.2 - line_drop) * (abs(v(xdac.gate6) - v(icomp)) * (1.2 - v(code6)) / 1.2 gt line_drop)
-  let all_iref = i(vout)
-  let all_offset = v(icomp) - v(vbn)
-  let all_own = i(vsupply) - 35u - i(vout)
-
-  * whole codes only
-  let iref = vector(128)
-  let offset = vector(128)
-  let own = vector(128)
-  let drop = vector(128)
-  let code = 0
-  while code < 128
-    let point = 4 * code
-    let iref[code] = all_iref[point]
-    let offset[code] = all_offset[point]
-    let own[code] = all_own[point]
-    let drop[code] = line_drop[point]
-    let code = code + 1
+  if $pass = 4
+    set suffix = "_27c"
+    set celsius = 27
+  end
+  let repeated = 0
+  if $pass > 1
+    let repeated = abs({$first_plot}.corner_celsius - $celsius) lt 0.01
   end
 
-  * trim6 scales the input diode, so each half of the codes has its own lsb; the step between
-  * codes 63 and 64 counts in the largest step and in monotonicity, not in dnl or inl
-  let lower = iref[0,126]
-  let upper = iref[1,127]
-  let step = 100 * (upper - lower) / lower
-  let lsb_low = (iref[63] - iref[0]) / 63
-  let lsb_high = (iref[127] - iref[64]) / 63
-  let dnl_low = maximum(abs((iref[1,63] - iref[0,62]) / lsb_low - 1))
-  let dnl_high = maximum(abs((iref[65,127] - iref[64,126]) / lsb_high - 1))
-  let dnl = dnl_low + (dnl_high - dnl_low) * (dnl_high gt dnl_low)
-  let inl_low = maximum(abs((iref[0,63] - iref[0]) / lsb_low - vector(64)))
-  let inl_high = maximum(abs((iref[64,127] - iref[64]) / lsb_high - vector(64)))
-  let inl = inl_low + (inl_high - inl_low) * (inl_high gt inl_low)
+  if repeated
+    foreach figure $figures
+      let {$figure}{$suffix} = {$first_plot}.{$figure}
+    end
+  else
+    if $pass > 1
+      option temp=$celsius
+    end
+    dc vcount 0 128 1
+    if $pass = 1
+      set first_plot = $curplot
+      let corner_celsius = v(celsius)[0]
+    end
 
-  let step_max_pct$suffix = maximum(step)
-  let dnl_max_lsb$suffix = dnl
-  let inl_max_lsb$suffix = inl
-  let monotonic$suffix = minimum(step) gt 0
-  let ratio_code0$suffix = iref[0] / iref[64]
-  let ratio_code127$suffix = iref[127] / iref[64]
-  let gain_code64$suffix = iref[64] / 35u
-  let step_msb_pct$suffix = 100 * (iref[64] / iref[63] - 1)
-  let switch_drop_mv$suffix = 1000 * maximum(drop)
-  let drain_offset_min_mv$suffix = 1000 * minimum(offset)
-  let drain_offset_max_mv$suffix = 1000 * maximum(offset)
-  let own_current_ua$suffix = 1e6 * maximum(own)
-  print step_max_pct$suffix dnl_max_lsb$suffix inl_max_lsb$suffix monotonic$suffix
-  print ratio_code0$suffix ratio_code127$suffix gain_code64$suffix step_msb_pct$suffix switch_drop_mv$suffix
-  print drain_offset_min_mv$suffix drain_offset_max_mv$suffix own_current_ua$suffix
+    * a sweep cut short, or one that fell into the zero-current state, must fail rather than read as a flat dac
+    if length(i(vout)) ne 129
+      echo "error: the sweep ended before code 127"
+      quit 1
+    end
+    let all_swing = v(vdd12) - v(vbp)
+    let all_offset = v(icomp) - v(vbn)
+    let all_own = i(vsupply) - i(vcomp) - i(vout)
+    let iref = i(vout)[1,128]
+    let comp = i(vcomp)[1,128]
+    let swing = all_swing[1,128]
+    let offset = all_offset[1,128]
+    let own = all_own[1,128]
+    if minimum(iref) le 1u
+      echo "error: no working point at some code (i_ref at or below 1 uA)"
+      quit 1
+    end
+
+    * code 1 from scratch against code 1 on the swept curve
+    let start_offset_pct = 100 * (i(vout)[0] / i(vout)[2] - 1)
+
+    * a gate line of a bit that is off sits at vdd12 and is left out; trim6's line is on while the bit is low
+    let line_drop = abs(v(xdac.gate0) - v(icomp)) * v(code0) / 1.2
+    let line_drop = line_drop + (abs(v(xdac.gate1) - v(icomp)) * v(code1) / 1.2 - line_drop) * (abs(v(xdac.gate1) - v(icomp)) * v(code1) / 1.2 gt line_drop)
+    let line_drop = line_drop + (abs(v(xdac.gate2) - v(icomp)) * v(code2) / 1.2 - line_drop) * (abs(v(xdac.gate2) - v(icomp)) * v(code2) / 1.2 gt line_drop)
+    let line_drop = line_drop + (abs(v(xdac.gate3) - v(icomp)) * v(code3) / 1.2 - line_drop) * (abs(v(xdac.gate3) - v(icomp)) * v(code3) / 1.2 gt line_drop)
+    let line_drop = line_drop + (abs(v(xdac.gate4) - v(icomp)) * v(code4) / 1.2 - line_drop) * (abs(v(xdac.gate4) - v(icomp)) * v(code4) / 1.2 gt line_drop)
+    let line_drop = line_drop + (abs(v(xdac.gate5) - v(icomp)) * v(code5) / 1.2 - line_drop) * (abs(v(xdac.gate5) - v(icomp)) * v(code5) / 1.2 gt line_drop)
+    let line_drop = line_drop + (abs(v(xdac.gate6) - v(icomp)) * (1.2 - v(code6)) / 1.2 - line_drop) * (abs(v(xdac.gate6) - v(icomp)) * (1.2 - v(code6)) / 1.2 gt line_drop)
+
+    * trim6 scales the input diode, so each half of the codes has its own lsb; the step between
+    * codes 63 and 64 counts in the steps and in monotonicity, not in dnl or inl
+    let step = 100 * (iref[1,127] - iref[0,126]) / iref[0,126]
+    let lsb_low = (iref[63] - iref[0]) / 63
+    let lsb_high = (iref[127] - iref[64]) / 63
+    let dnl_low = maximum(abs((iref[1,63] - iref[0,62]) / lsb_low - 1))
+    let dnl_high = maximum(abs((iref[65,127] - iref[64,126]) / lsb_high - 1))
+    let inl_low = maximum(abs((iref[0,63] - iref[0]) / lsb_low - vector(64)))
+    let inl_high = maximum(abs((iref[64,127] - iref[64]) / lsb_high - vector(64)))
+
+    * the dac's own ratio, I_REF / I_COMP, at the node voltages of the bias core
+    let ratio = iref / comp
+    let mstep = 100 * (ratio[1,127] - ratio[0,126]) / ratio[0,126]
+
+    * f follows I_TAIL / V_SW at a fixed ring law
+    let rate = iref / swing
+    let fstep = 100 * (rate[1,127] - rate[0,126]) / rate[0,126]
+
+    let step_max_pct = maximum(step)
+    let step_min_pct = minimum(step)
+    let dnl_max_lsb = dnl_low + (dnl_high - dnl_low) * (dnl_high gt dnl_low)
+    let inl_max_lsb = inl_low + (inl_high - inl_low) * (inl_high gt inl_low)
+    let monotonic = minimum(step) gt 0
+    let ratio_code0 = iref[0] / iref[64]
+    let ratio_code127 = iref[127] / iref[64]
+    let gain_code64 = iref[64] / comp[64]
+    let step_msb_pct = 100 * (iref[64] / iref[63] - 1)
+    let mstep_max_pct = maximum(mstep)
+    let mstep_min_pct = minimum(mstep)
+    let fstep_max_pct = maximum(fstep)
+    let fstep_min_pct = minimum(fstep)
+    let fstep_msb_pct = 100 * (rate[64] / rate[63] - 1)
+    let fratio_code0 = rate[0] / rate[64]
+    let fratio_code127 = rate[127] / rate[64]
+    let icomp_msb_pct = 100 * (comp[64] / comp[63] - 1)
+    let switch_drop_mv = 1000 * maximum(line_drop[1,128])
+    let drain_offset_min_mv = 1000 * minimum(offset)
+    let drain_offset_max_mv = 1000 * maximum(offset)
+    let own_current_ua = 1e6 * maximum(own)
+    foreach figure $figures
+      let {$figure}{$suffix} = {$figure}
+    end
+  end
+
+  foreach figure $figures
+    print {$figure}{$suffix}
+  end
 end
 .endc
 

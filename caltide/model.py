@@ -36,6 +36,15 @@ DAC_STEPS = 4
 
 # ring grid, with one more point at a higher VDD12
 RING_TAILS = (26e-6, 38e-6, 56e-6)
+# the swing offset's estimate trims fast_hot's hot end near 22 uA, so its grid reaches lower
+OFFSET_RING_TAILS = (18e-6, 26e-6, 38e-6, 56e-6)
+# the 5 C grid and the clock bench's temperatures, so that V_OFF = 0 can be held against the macro
+# V_OFF of the drawn generator: R_0 hangs from a tap 7 of 40 divider units below VDD12
+SWING_OFFSET = 1.2 * 7 / 40
+# R_0 is scaled with V_OFF so that I_0 stays at this swing, about tt's at 27 C and code 64
+NOMINAL_SWING = 0.66
+OFFSET_TEMPERATURES = tuple(sorted(set(CURVE_TEMPERATURES) | set(clock.TEMPERATURES)))
+SWING_OFFSETS = (0.0, 0.05, 0.10, 0.12, 0.14, 0.16, 0.18, 0.20, 0.22, 0.25)
 RING_TEMPERATURES = (-40.0, 27.0, 75.0, 125.0)
 RING_SUPPLY_POINT = (38e-6, 27.0)
 RING_SUPPLY_STEP = 0.04
@@ -171,7 +180,31 @@ def trim_point():
     return clock.TRIM_TEMPERATURE, clock.TRIM_SUPPLY
 
 
-def parameter_file(corner, ldo, generator, dac, ring, supply_point, supply_up):
+def generator_lines(generator, offset=SWING_OFFSET):
+    """The generator's table of the parameter file, I_COMP and I_REF per volt of its reference V_SW - V_OFF."""
+    temperatures = sorted({key[0] for key in generator})
+    swings = sorted({key[1] for key in generator})
+    lines = [f"swing_offset {offset:.4f}", f"generator_grid {len(temperatures)} {len(swings)}"]
+    for temperature in temperatures:
+        for swing in swings:
+            icomp, iref = generator[(temperature, swing)]
+            reference = swing - offset
+            lines.append(f"generator {temperature:g} {swing:g} {icomp / reference:.9e} {iref / reference:.9e}")
+    return lines
+
+
+def replace_generator(parameters, generator, offset):
+    """A parameter file's text with the generator's table of another block run in place of its own."""
+    lines = parameters.splitlines()
+    kept = [line for line in lines if not line.startswith(("generator ", "generator_grid ", "swing_offset "))]
+    first = next((i for i, line in enumerate(lines) if line.startswith("generator_grid ")), None)
+    if first is None:
+        raise measure.MeasureError("the parameter file has no generator table")
+    first -= sum(1 for line in lines[:first] if line.startswith("swing_offset "))
+    return "\n".join(kept[:first] + generator_lines(generator, offset) + kept[first:]) + "\n"
+
+
+def parameter_file(corner, ldo, generator, dac, ring, supply_point, supply_up, offset=SWING_OFFSET):
     """The model's parameter file: every table on its grid, each row under its table's key."""
     lines = [f"# caltide model parameters at {corner}, from the block runs of python3 -m caltide.model", f"corner {corner}",
              f"supply_up {supply_up:.6f}"]
@@ -181,13 +214,7 @@ def parameter_file(corner, ldo, generator, dac, ring, supply_point, supply_up):
     lines.append(f"ldo_grid {len(supplies)} {len(temperatures)}")
     lines += [f"ldo {supply:g} {temperature:g} {ldo[(supply, temperature)]:.9f}" for supply in supplies for temperature in temperatures]
 
-    temperatures = sorted({key[0] for key in generator})
-    swings = sorted({key[1] for key in generator})
-    lines.append(f"generator_grid {len(temperatures)} {len(swings)}")
-    for temperature in temperatures:
-        for swing in swings:
-            icomp, iref = generator[(temperature, swing)]
-            lines.append(f"generator {temperature:g} {swing:g} {icomp / swing:.9e} {iref / swing:.9e}")
+    lines += generator_lines(generator, offset)
 
     if sorted(dac) != list(range(128)):
         raise measure.MeasureError(f"the dac table has {len(dac)} codes")
@@ -231,7 +258,8 @@ def points_of(text, expected):
 class Blocks:
     """Block runs at one corner, each in its own folder under the bench's run folder."""
 
-    def __init__(self, environment, folder=None, header=None):
+    def __init__(self, environment, folder=None, header=None, tails=RING_TAILS):
+        self.tails = tails
         self.folder = pathlib.Path(folder or environment["SIGNOFF_DIR"])
         self.header = header or environment["SIGNOFF_HEADER"]
         self.netlist = environment["SIGNOFF_NETLIST"]
@@ -338,7 +366,7 @@ class Blocks:
     def ring_keys(self, vdd12):
         """The centre point of the grid first, then the rest and the point at a higher VDD12."""
         keys = [(*RING_SUPPLY_POINT, vdd12)]
-        keys += [(tail, temperature, vdd12) for tail in RING_TAILS for temperature in RING_TEMPERATURES
+        keys += [(tail, temperature, vdd12) for tail in self.tails for temperature in RING_TEMPERATURES
                  if (tail, temperature) != RING_SUPPLY_POINT]
         return keys + [(*RING_SUPPLY_POINT, vdd12 + RING_SUPPLY_STEP)]
 
@@ -541,18 +569,37 @@ def samples(environment, blocks, model, count):
     print(f"sample_drift_max_pct = {max(values):.4f}")
 
 
+def swing_offsets(blocks, model, parameters):
+    """The model's trimmed curve in 5 C steps with the generator's reference taking V_SW - V_OFF, for each V_OFF."""
+    lines = [f"{blocks.corner}: model with I_0 = (V_SW - V_OFF) / R_0, R_0 scaled to keep I_0 at a swing of {NOMINAL_SWING} V, the generator's current per volt of swing from its block run, VDDH {blocks.supply:g} V",
+             " v_off_v  code  freq_mhz  drift_pct  tail_27c_ua  tail_125c_ua  " + "  ".join(f"dev_{clock.name_of(t)}c" for t in OFFSET_TEMPERATURES)]
+    # the table per volt of swing, so that each V_OFF below is the whole offset
+    base = replace_generator(pathlib.Path(parameters).read_text(), blocks.generator("generator_per_swing"), 0.0)
+    for offset in SWING_OFFSETS:
+        path = blocks.folder / f"caltide_offset_{offset:.3f}.par"
+        path.write_text(base + f"swing_offset {offset:.4f}\nreference_scale {NOMINAL_SWING / (NOMINAL_SWING - offset):.6f}\n")
+        drift = model_drift(model, path, blocks.supply, OFFSET_TEMPERATURES)
+        tails = {point.temperature: point.tail for point in drift.points}
+        lines.append(f"{offset:8.3f} {drift.found.code:5d} {drift.found.frequency / 1e6:9.5f} {abs(drift.worst[1]):10.4f} "
+                     f"{tails[27.0] * 1e6:12.3f} {tails[125.0] * 1e6:13.3f}  " + "  ".join(f"{value:+9.4f}" for _, value in drift.curve))
+        print(f"offset_{offset * 1000:03.0f}mv_code = {drift.found.code}")
+        print(f"offset_{offset * 1000:03.0f}mv_drift_pct = {abs(drift.worst[1]):.4f}")
+    (blocks.folder / "offsets.txt").write_text("\n".join(lines) + "\n")
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m caltide.model")
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--drift", action="store_true", help="block runs and the model only")
     mode.add_argument("--records", action="store_true", help="write the model's long records")
     mode.add_argument("--generator-samples", type=int, metavar="N", help="model drift over N mismatch samples")
+    mode.add_argument("--swing-offsets", action="store_true", help="the model's trimmed curves for a range of V_OFF")
     options = parser.parse_args(arguments)
 
     # one thread for every ngspice, also in the whole-macro decks of caltide.clock
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     os.environ["OMP_NUM_THREADS"] = "1"
-    blocks = Blocks(environment)
+    blocks = Blocks(environment, tails=OFFSET_RING_TAILS if options.swing_offsets else RING_TAILS)
     model = Model(blocks.folder / "model")
 
     if options.generator_samples:
@@ -568,6 +615,8 @@ def main(arguments):
     print(f"block_cpu_s = {block_cpu:.0f}")
     if options.records:
         records(blocks, model, parameters, drift, blocks.folder)
+    elif options.swing_offsets:
+        swing_offsets(blocks, model, parameters)
     elif not options.drift:
         compare(environment, blocks, model, parameters, drift)
         print(f"macro_cpu_s = {children_cpu() - block_cpu:.0f}")

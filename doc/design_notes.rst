@@ -391,6 +391,93 @@ CI over its CPU budget
    than cores ran at once. The CI run on a clean clone then took 1155 s of wall time and 8078 s of user CPU (135
    CPU-minutes, faults and layout included), with points of 95 to 109 s at worst in the clock benches.
 
+Trim inside the macro and the swing offset
+------------------------------------------
+
+Tails under 0.15 V with the generator in the loop
+   bias_loop fed the DAC from a fixed 34 or 52 uA, which left the replica tail 0.075 V and the ring tail 0.108 V at
+   65 uA at slow_cold, and the replica OTA's tail 0.143 to 0.147 V at every corner. Fed by the extracted
+   generator (xgen in the deck, as in the macro) the tail runs 20 to 59 uA over the corners, codes 0 and 127 and
+   -40 to 125 C, and the deck reads the generator's own tails through copies held at their nets' voltages. The
+   generator's OTA tail then kept only 0.117 V at fast_hot. Fixes: the replica OTA's bias mirror (MOBD, MO5, MO7)
+   at L = 1 um instead of 2 um, and the generator's OTA tail at W/L = 2 from a bias diode of W/L = 8. At slow_cold
+   the ring tail keeps 0.175 V, the replica tail 0.183 V and the replica OTA's tail 0.161 V; the generator's OTA
+   tail keeps at least 0.21 V at fast_hot (ref_loop).
+
+ring_law stopped at 100 C at tt again
+   In make ring-sizes the 42 uA point at 100 C at tt stopped with 'timestep too small' at node vbg, with the
+   deck's nodeset on VDD12 in place. Fix: 1 pF on vbg, the chip bandgap's output capacitance, in the deck.
+
+Diode share in the ring cell, three sizings
+   make ring-sizes (runs/ring_sizes.txt) runs ring_law at tt on the ring as built and on three variants, each a
+   sed on the ring's netlist alone: input pairs four times as wide, loads (diode and bias halves) of 3.0 um instead
+   of 3.6 um while the replica keeps its own, and both. Wider pairs leave the share at 37 to 45% and steepen the
+   curve (k(125 C)/k(27 C) from 0.91 to 0.86). The narrower loads bring the share to 46 to 52%, because a ring load
+   weaker than the replica's takes the cell's low level below VBP, but they leave the ring tail 0.116 V at 60 uA
+   at tt, and the spread of k(125 C)/k(27 C) between 27 and 60 uA stays 1.8%, as built. The share in the ring is
+   not what sets the ring's dependence on its tail current, so none of the variants was taken, and the share stays
+   listed with its three attempts.
+
+I_COMP following its node
+   trim6 moves the DAC's input node by about 45 mV, and I_COMP moved by 0.45 to 0.50% with it (tcgen_alone with
+   ICOMP on a copy of the DAC's input diode), because the copies of I_0 sat under cascodes held at VBP with about
+   70 mV of drain-source voltage and pair 1's output units had no cascode. Fix: R_0's sink MF gets its own cascode
+   (MFC), and every cascode (MFC, MCP, MCZ and the new MCO1 over pair 1's outputs) takes its gate from MCD, a
+   narrow long diode to VSS, so that MF and its copies sit at one drain voltage of 0.17 to 0.42 V. I_COMP then
+   moves by at most 0.062% over the 45 mV (row tcgen_node_move). With MCD at L = 8 um the same move was 0.12%,
+   because the copies' drains sat too near their saturation voltage.
+
+I_COMP per volt of swing following VBP
+   Over 40 mV of VBP, the span of one corner from -40 to 125 C, I_COMP per volt of swing moved by 0.28 to 0.37% as
+   built. The cascodes took 0.25% of it. The rest came from the npn's feed, a copy of I_0, so that V_BE, the halved
+   V_BE and the pairs' balance followed the swing. Fix: the npn is fed from MBR, whose current does not follow the
+   swing. The move is 0.026 to 0.040% (row tcgen_vbp_move, extracted generator at tt).
+
+Reference loop margin with the cascodes
+   With R_0's sink cascoded the node at R_0's far end no longer sees MF's output conductance, the loop's gain rose
+   by about 2 dB and its crossover to 7 MHz, and ref_loop at fast_hot gave 41 degrees on the extracted generator
+   (61 on the schematic, the difference being the OTA mirror's wiring). Fix: the OTA's tail halved (MOT at W/L =
+   2), which gives 53.7 degrees at fast_hot, 56.6 at tt and 60.6 at slow_cold.
+
+Start-up stalled with cascodes biased from I_0
+   With MCD fed from the PMOS bias mirror, which is a copy of I_0, the cascodes had no gate voltage in the
+   zero-current state, so the reference could not leave it: ref_release ended at 0.001 uA at tt and 0.00002 uA at
+   slow_cold. Fix: MPC, MCD's feed, is a copy of MBR, which carries current from power-up. ref_release then ends
+   at 12.39, 11.93 and 12.08 uA at tt, slow_cold and fast_hot.
+
+Swing offset chosen from the model's estimate
+   make swing-offsets (runs/swing_offsets.txt) runs the model's block runs at the three corners and the three
+   crossings and solves each corner's trimmed curve for V_OFF from 0 to 0.25 V, R_0 scaled to keep I_0 at a
+   swing of 0.66 V. At V_OFF = 0 the estimate reproduces the built macro's corner curves against tt's (the clock
+   lines of runs/clock_corners.txt and runs/crossings.txt) within 0.161%, the worst at fast_hot at 100 C, and
+   within 0.07% at slow_cold, ss_bcs and ff_wcs. This is outside the 0.1% asked of it, but where the estimate from
+   ring_law alone was up to 0.5% off, since each corner now has its own generator. The largest difference of a
+   corner's curve from tt's falls from 1.76% at V_OFF = 0 to 0.89% at 0.14 to 0.16 V and rises again beyond.
+
+Generator refitted with the swing offset
+   The cascodes and the npn's new feed lowered I_COMP per volt of swing by 7.7% and changed its shape (tcgen_alone
+   at tt: +5.6% at -40 C and -9.7% at 125 C against +6.2% and -11.1%), and the DAC's base grew to 200 units, so the
+   generator was refitted. make generator-fit (runs/generator_fit.txt) runs every block once at each corner, then
+   for each variant of the generator's schematic only the generator's block run and the model's trim and drift.
+   Variants are ranked by the largest of drift / limit (1.0% at tt, 1.5% at the other corners) and ruled out when
+   a corner trims more than 0.25% from 12 MHz or within two codes of the range's ends. A first grid of 100
+   variants (V_OFF of 0, 4, 5 and 6 divider units of 40, pair 1's tap at 23 to 27 units, 17 to 25 output units,
+   13 share units) left slow_cold at code 127 in every variant. The second grid, kept in the target, has 72
+   variants with 14 or 15 share units. The one taken has V_OFF at 7 of 40 units (0.21 V), pair 1's tap at 26
+   units, 21 output units and 15 share units: the model gave 0.233% at tt (code 61), 0.932% at slow_cold (code
+   111) and 0.946% at fast_hot (code 8), against 0.75%, 0.69% and 1.21% of the built macro before. The fit ran on
+   MCD at L = 8 um, before it went to 12 um (I_COMP following its node, above). The tcgen_shape_hot band moved
+   with the fit to -8.7% +/- 1.0%.
+
+Offset divider and the generator's area
+   The offset divider is 40 rppd units of 0.5 by 10.7 um from VDD12 to VSS, R_0 hangs from the seventh, and R_0
+   itself is 22.3 um of the 1 um rppd, since the divider's Thevenin resistance is most of the reference's
+   resistance. Drawn next to R_0, it took the generator to 28,793 um2 against the area goal of 26,000 um2. Fixes:
+   the ladder's 96 units are 0.5 by 10 um instead of 1 by 20 um (the same squares, so the taps stay), MCZ is six
+   fingers of 6.25 um and MFC three of 5 um so that the cascodes do not set the band's height, which brought the
+   cell to 25,850 um2. Splitting MCD into three series units and moving MCO1 beside the output units each made
+   the cell larger, through the router's extra tracks.
+
 Real-number model
 -----------------
 

@@ -207,6 +207,97 @@ Review of the first cut and of the changed plan
        freq_trimmed in the clock bench at every corner. Found in the whole-macro runs, and the change has had no
        review apart from the design work.
 
+Review of the built macro
+-------------------------
+
+The built macro was reviewed from its netlists, benches and CI records, and the plan was changed to the swing
+offset after a second reading. The rows below are those that the swing-offset reference, the trim inside the
+macro and the repaired measurement cover. R25, R26, R29 to R31, R34 to R36, R42 and R43 of that review belong to
+the three pairs, the matched redraw and the trim lock, and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R22
+     - The ring's curve at a fixed tail current depends on the current (k(27 C)/k(125 C) 1.108 at 27 uA, 1.089
+       at 60 uA at tt), and the corners trim at 22 to 52 uA, so fast_hot ended at +1.21%.
+     - high
+     - The swing offset V_OFF (R37 to R41); sizing the ring alone was measured and does not close it.
+     - ring_law at 18, 22, 27, 42 and 60 uA at three corners (make ring-law, runs/ring_law.txt), make
+       ring-sizes (runs/ring_sizes.txt), the clock bench at three corners.
+   * - R23
+     - Inside the macro code 63 sat above code 64 by 0.21% at slow_cold, because I_COMP followed its node, which
+       trim6 moves by about 45 mV.
+     - high
+     - R_0's sink and its copies cascoded at one fixed drain voltage, pair 1's outputs cascoded; I_COMP within
+       0.1% over those 45 mV.
+     - tcgen_alone (row tcgen_node_move); the trimdac bench fed by the generator and loaded by rbias (rows on
+       its steps and monotonicity); the clock bench's steps to the neighbouring codes.
+   * - R24
+     - The trim DAC's rows and the generator's row were judged on ideal inputs (35 uA into a quarter-size diode,
+       ICOMP pinned at 0.75 V).
+     - high
+     - The DAC's rows on the DAC inside the bias core; the generator's rows with ICOMP on a copy of the DAC's
+       input diode; the ideal-input DAC run kept as a block check without rows.
+     - trimdac, trimdac_ideal, tcgen_alone.
+   * - R27
+     - A CLK that never switches (a ripple about mid-rail, or a partial swing) read as a good clock.
+     - high
+     - Every period that a point uses swings to within 10% of each rail.
+     - Tests clock_ripple_midrail and clock_partial_swing, both of which must fail.
+   * - R28
+     - A record cut short read as a good clock.
+     - medium
+     - The bench passes its stop time, and a record that ends before it fails.
+     - Tests clock_cut_between_lines and clock_cut_in_number; the 12-period case stays as the too-short case.
+   * - R32
+     - A share added after the DAC weights the dies by code, not by tail current, and leaves ff_wcs and ss_bcs
+       0.79% apart.
+     - high
+     - Not built; the swing offset was taken instead.
+     - The clock bench at the corners; make crossings.
+   * - R33
+     - MF sank R_0's current at VBP while its copies sat elsewhere, so I_COMP per volt of swing followed VBP
+       (0.28 to 0.37% over 40 mV as built).
+     - high
+     - MF cascoded with its copies at one drain voltage, and the npn fed from the bias diode instead of a copy
+       of I_0.
+     - tcgen_alone (row tcgen_vbp_move, at most 0.1% over 40 mV of VBP).
+   * - R37
+     - The estimate from ring_law alone did not reproduce the built macro at V_OFF = 0 (a tilt of up to 0.5%).
+     - high
+     - Each corner's own block runs, generator included, in the estimate.
+     - make swing-offsets (runs/swing_offsets.txt): within 0.161% of the macro at V_OFF = 0, outside the 0.1%
+       asked; the corners' tilt itself is left to the refit of the three pairs.
+   * - R38
+     - The estimate's hot end at fast_hot lay below ring_law's lowest current.
+     - high
+     - ring_law and the model's ring grid reach 18 uA.
+     - runs/ring_law.txt; the model's ring grid in make swing-offsets and make generator-fit.
+   * - R39
+     - With the offset f steps by up to 1.10 times M's step, beyond 0.55%.
+     - high
+     - The DAC's base grows to 200 units.
+     - trimdac (steps of I_REF and of I_REF / V_SW inside the bias core); the clock bench's steps to the
+       neighbouring codes.
+   * - R40
+     - Holding R_0's far end at VBP + V_OFF leaves the OTA no headroom and stalls its start-up.
+     - high
+     - The tap form: R_0 hangs from a divider tap at VDD12 - V_OFF, and the OTA, MF and the copies stay at VBP.
+     - ref_loop, ref_release, bias_ramp and startup at every corner.
+   * - R41
+     - V_OFF had no tolerance: a constant error of about 4 mV or a drift of 0.5 mV over temperature costs the
+       drift its margin, and the OTA's offset is about 1.75 mV sigma.
+     - medium
+     - V_OFF is a ratio of VDD12 from 40 equal units. The OTA's devices are not enlarged yet.
+     - Open in signoff/pending (v_off_tolerance): no mismatch run of V_OFF's error has been made.
+
 Cases that held
 ---------------
 

@@ -1,7 +1,7 @@
 # knobs of the schematic: ladder taps vr1 to vr3, MSZ units, MPT units and {MSA MSB} units of each pair
 set ladder_units 96
-set tap_units {25 28 30}
-set zero_units 13
+set tap_units {26 28 30}
+set zero_units 15
 set tail_units {2 2 2}
 set output_units {{0 21} {0 0} {0 0}}
 
@@ -9,8 +9,12 @@ set output build/layout/caltide_tcgen_magic.gds
 set ports {VDD12 VSS ICOMP VBP REFOUT REFGATE}
 
 # segment lengths of the long resistors, each cut into equal series units
-set r0_units 10
-set r0_length 214.0
+set r0_units 2
+set r0_length 22.32
+# the offset divider, equal units from VDD12 to VSS with r0top after offset_top of them
+set offset_units 40
+set offset_top 7
+set offset_length 10.7
 set divider_units 10
 set divider_length 190.0
 # rb is b=5 in the schematic, so its straight units add up to the model's leff
@@ -273,15 +277,19 @@ lappend divider_columns dummy
 
 proc repeat {count item} {lrepeat $count $item}
 
+set offset_nodes [string_nodes VDD12 VSS $offset_units]
+lset offset_nodes $offset_top r0top
+
 set refgate_items [concat [list {VSS VSS VSS 2 4}] \
     [repeat [expr {$zero_units / 2}] {share_c REFGATE VSS 2 4}] \
-    [repeat 3 {vr0 REFGATE VSS 2 4}] [repeat 2 {pbias_c REFGATE VSS 2 4}] \
-    [repeat 3 {vr0 REFGATE VSS 2 4}] \
+    [repeat 3 {r0_c REFGATE VSS 2 4}] [repeat 2 {pbias_c REFGATE VSS 2 4}] \
+    [repeat 3 {r0_c REFGATE VSS 2 4}] \
     [repeat [expr {$zero_units - $zero_units / 2}] {share_c REFGATE VSS 2 4}] \
     [list {VSS VSS VSS 2 4}]]
-set misc_nmos_items [list {ncas ncas vr0 1 1} {pbias ncas pbias_c 5 1} \
-    {ICOMP ncas share_c 8.125 1} {ICOMP ncas share_c 8.125 1} \
-    {ICOMP ncas share_c 8.125 1} {ICOMP ncas share_c 8.125 1} \
+set misc_nmos_items [list {ncas ncas VSS 0.5 12} {pbias ncas pbias_c 5 1} \
+    {ICOMP ncas share_c 6.25 1} {ICOMP ncas share_c 6.25 1} {ICOMP ncas share_c 6.25 1} \
+    {ICOMP ncas share_c 6.25 1} {ICOMP ncas share_c 6.25 1} {ICOMP ncas share_c 6.25 1} \
+    {vr0 ncas r0_c 5 1} {vr0 ncas r0_c 5 1} {vr0 ncas r0_c 5 1} {ICOMP ncas sb1_c 5.25 1} {ICOMP ncas sb1_c 5.25 1} \
     {ota_d ota_d VSS 2 4} {REFOUT ota_d VSS 2 4} {kick REFGATE VSS 0.5 4} {ICOMP kick VSS 0.5 10}]
 
 # each pair's loads in common centroid; the output units of all pairs share one pool
@@ -295,7 +303,7 @@ set outputs {}
 foreach k {1 2 3} units $output_units {
     lassign $units out_a out_b
     for {set u 0} {$u < $out_a} {incr u} {lappend outputs [list ICOMP da$k VSS 2 10]}
-    for {set u 0} {$u < $out_b} {incr u} {lappend outputs [list ICOMP db$k VSS 2 10]}
+    for {set u 0} {$u < $out_b} {incr u} {lappend outputs [list sb${k}_c db$k VSS 2 10]}
 }
 set split [expr {[llength $outputs] / 3}]
 set output_items [list [concat [list {VSS VSS VSS 2 10}] [lrange $outputs 0 [expr {$split - 1}]] [list {VSS VSS VSS 2 10}]] \
@@ -309,23 +317,24 @@ proc pair_items {k} {
 }
 
 set mirror_items [list {VDD12 VDD12 VDD12 2 2}]
-foreach item [concat [repeat 5 {pbias pbias VDD12 2 2}] [list {ncas pbias VDD12 2 2}] \
-        [repeat 10 {vbe pbias VDD12 2 2}]] {
+foreach item [repeat 5 {pbias pbias VDD12 2 2}] {
     lappend mirror_items $item
 }
 foreach k {1 2 3} units $tail_units {
     for {set u 0} {$u < $units} {incr u} {lappend mirror_items [list ts$k pbias VDD12 2 2]}
 }
 lappend mirror_items {VDD12 VDD12 VDD12 2 2}
-set bias_items [list {VDD12 VDD12 VDD12 2 2} {nbr nbr VDD12 4 2} {ota_s nbr VDD12 2 2} \
-    {kick nbr VDD12 0.5 10} {vbe nbr VDD12 0.5 10} {VDD12 VDD12 VDD12 2 2}]
+set bias_items [concat [list {VDD12 VDD12 VDD12 2 2} {nbr nbr VDD12 8 1} {ota_s nbr VDD12 2 1} \
+    {kick nbr VDD12 0.5 10} {vbe nbr VDD12 0.5 10} {ncas nbr VDD12 2 1}] [repeat 10 {vbe nbr VDD12 2 1}] [list {VDD12 VDD12 VDD12 2 2}]]
 set ota_items {{ota_s ota_s ota_s 5 1} {ota_d vr0 ota_s 5 1} {REFOUT VBP ota_s 5 1} {ota_s ota_s ota_s 5 1}}
 
 # bands from the bottom; flipped rows send their pins down
 set bands [list \
-    [list [list res_group 1 20 1.4 top $ladder_columns [dict create ladder [list 1 $ladder_nodes]]] \
+    [list [list res_group 0.5 10 0.9 top $ladder_columns [dict create ladder [list 1 $ladder_nodes]]] \
           [list res_group 1 [expr {$r0_length / $r0_units}] 1.4 top [string_columns r0 $r0_units] \
-              [dict create r0 [list 1 [string_nodes VDD12 vr0 $r0_units]]]] \
+              [dict create r0 [list 1 [string_nodes r0top vr0 $r0_units]]]] \
+          [list res_group 0.5 $offset_length 0.9 top [string_columns offset $offset_units] \
+              [dict create offset [list 1 $offset_nodes]]] \
           [list res_group 0.5 [expr {$divider_length / $divider_units}] 0.9 top $divider_columns \
               [dict create upper [list 1 [string_nodes vbe vt $divider_units]] \
                            lower [list 2 [string_nodes vt VSS $divider_units]]]] \

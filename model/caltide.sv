@@ -15,7 +15,7 @@ module caltide #(
   localparam int RING_SIZE = 6;
   localparam int CODES = 128;
   localparam int NOMINAL_CODE = 64;
-  localparam int LOOP_STEPS = 12;
+  localparam int LOOP_STEPS = 20;
   localparam real WAIT_NS = 10.0;
 
   // regulator table
@@ -24,6 +24,10 @@ module caltide #(
   real ldo_temperature [0:AXIS_SIZE-1];
   real ldo_vdd12 [0:AXIS_SIZE-1][0:AXIS_SIZE-1];
   real supply_up;
+
+  // the generator's reference takes V_SW - swing_offset, 0 as built, through an R_0 scaled by 1 / reference_scale
+  real swing_offset;
+  real reference_scale;
 
   // generator at code 64, per volt of swing
   int  generator_temperatures, generator_swings;
@@ -83,6 +87,8 @@ module caltide #(
     rows_generator = 0;
     rows_ring = 0;
     supply_up = -1.0;
+    swing_offset = 0.0;
+    reference_scale = 1.0;
     seen_supply = 1'b0;
     corner = "";
 
@@ -98,6 +104,14 @@ module caltide #(
         count = $sscanf(line, "%s %f", key, a);
         if (count != 2) $fatal(1, "caltide: %s: bad line: %s", file, line);
         supply_up = a;
+      end else if (key == "swing_offset") begin
+        count = $sscanf(line, "%s %f", key, a);
+        if (count != 2 || a < 0.0) $fatal(1, "caltide: %s: bad line: %s", file, line);
+        swing_offset = a;
+      end else if (key == "reference_scale") begin
+        count = $sscanf(line, "%s %f", key, a);
+        if (count != 2 || a <= 0.0) $fatal(1, "caltide: %s: bad line: %s", file, line);
+        reference_scale = a;
       end else if (key == "ldo_grid") begin
         count = $sscanf(line, "%s %d %d", key, ldo_supplies, ldo_temperatures);
         if (count != 3 || !grid_fits(ldo_supplies, AXIS_SIZE) || !grid_fits(ldo_temperatures, AXIS_SIZE))
@@ -311,7 +325,7 @@ module caltide #(
     log_swing += swing_per_volt * (vdd - grid_vdd12);
   endtask
 
-  // loop through the swing, I_REF = M(code) c(T) V_SW(I_REF, T) / R_0(T)
+  // loop through the swing, I_REF = M(code) c(T) (V_SW(I_REF, T) - V_OFF) / R_0(T)
   task automatic working_point(input int code, input real celsius, input real vdd, output real tail, output real sw,
                        output real freq);
     real log_frequency, log_swing;
@@ -319,7 +333,7 @@ module caltide #(
     for (int step = 0; step < LOOP_STEPS; step++) begin
       ring(tail, celsius, vdd, log_frequency, log_swing);
       sw = $exp(log_swing);
-      tail = dac_gain(code, celsius, sw) * compensation(celsius, sw) * sw;
+      tail = dac_gain(code, celsius, sw) * compensation(celsius, sw) * reference_scale * (sw - swing_offset);
     end
     ring(tail, celsius, vdd, log_frequency, log_swing);
     sw = $exp(log_swing);

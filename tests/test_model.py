@@ -175,7 +175,8 @@ def test_parameter_file_written_from_block_tables_gives_the_known_frequency(comp
     supply_point = (model.RING_SUPPLY_POINT, (shifted, case.ring_frequency(case.TAIL, 27.0, shifted),
                                               case.ring_swing(case.TAIL, 27.0, shifted)))
     path = tmp_path / "caltide.par"
-    path.write_text(model.parameter_file("case", ldo, generator, dac, ring, supply_point, 1.14))
+    # the case's generator follows the swing itself, with no offset
+    path.write_text(model.parameter_file("case", ldo, generator, dac, ring, supply_point, 1.14, offset=0.0))
 
     frequencies = compiled.frequencies(path, [0, 64, 127])
     for code, frequency in frequencies.items():

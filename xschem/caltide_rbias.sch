@@ -63,18 +63,18 @@ C {lab_pin.sym} 480 400 0 0 {name=l33 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 520 430 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 400 0 1 {name=l35 sig_type=std_logic lab=VSS}
 T {about i_ref / 20} 570 375 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MOBD l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MOBD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 1 {name=l36 sig_type=std_logic lab=VDD12}
 C {lab_pin.sym} 520 -400 0 1 {name=l37 sig_type=std_logic lab=VDD12}
 C {lab_pin.sym} 480 -400 0 0 {name=l38 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 520 -370 0 1 {name=l39 sig_type=std_logic lab=pbias}
-T {pmos bias for the ota} 570 -425 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MO5 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos bias for the ota, l 1u for a low vdsat} 570 -425 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MO5 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 1 {name=l40 sig_type=std_logic lab=VDD12}
 C {lab_pin.sym} 780 -400 0 0 {name=l41 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 820 -370 0 1 {name=l42 sig_type=std_logic lab=otail}
 C {lab_pin.sym} 820 -400 0 1 {name=l43 sig_type=std_logic lab=VDD12}
-T {twice mobd} 870 -425 0 0 0.2 0.2 {}
+T {twice mobd, l 1u: tail headroom at vbp high} 870 -425 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MO1 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 1 {name=l44 sig_type=std_logic lab=otail}
 C {lab_pin.sym} 680 -200 0 0 {name=l45 sig_type=std_logic lab=rep}
@@ -105,12 +105,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l61 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1220 30 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l63 sig_type=std_logic lab=VSS}
 T {same current density as MO4} 1270 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MO7 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MO7 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l64 sig_type=std_logic lab=VDD12}
 C {lab_pin.sym} 1180 -200 0 0 {name=l65 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1220 -170 0 1 {name=l66 sig_type=std_logic lab=OTAOUT}
 C {lab_pin.sym} 1220 -200 0 1 {name=l67 sig_type=std_logic lab=VDD12}
-T {four times mobd} 1270 -225 0 0 0.2 0.2 {}
+T {four times mobd, same l} 1270 -225 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1450 -200 0 0 {name=RZ w=0.5e-6 l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 -230 0 0 {name=l68 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1450 -170 0 0 {name=l69 sig_type=std_logic lab=ocz}
