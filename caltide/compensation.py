@@ -18,7 +18,8 @@ SWING = 0.65
 STEPS = 4
 TOLERANCE = 1e-3
 PAIR_GATE = re.compile(r"^d[ab][123]$")
-SHARED = ("share_c", "ICOMP")
+# a pair output unit drains into the sum directly or through its pair's cascode (sb1_c)
+SHARED = ("share_c", "ICOMP", "sb1_c", "sb2_c", "sb3_c")
 
 
 def terminals(line):

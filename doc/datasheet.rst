@@ -14,26 +14,32 @@ the frequency, and a converter (caltide_d2s) turns its output into a full-swing 
 (caltide_rbias) holds the replica's low level at the load-gate voltage VBP, so the ring's swing is
 V_SW = VDD12 - VBP and f = I_TAIL / (k C_NODE V_SW).
 
-The compensation generator (caltide_tcgen) takes its reference current from that swing, I_0 = V_SW / R_0, so
-the swing cancels and f = M(code) c(T) / (k R_0 C_NODE). The shape c(T) comes from the V_BE of a diode-connected
-npn13G2, halved by an rppd divider and compared with taps of an rppd ladder by PMOS differential pairs. The
-fit over the three corners uses one pair, whose tap sits at 25 of the ladder's 96 units and whose falling branch
-feeds 21 output units; two more pairs (taps at 28 and 30 units) are drawn without output units, as spares for a
-later refit. The pair's branch current and a share of I_0 are summed into I_COMP. The trim DAC
-(caltide_trimdac) scales I_COMP into the ring's reference I_REF by M(code):
+The compensation generator (caltide_tcgen) takes its reference current from that swing less a fixed offset,
+I_0 = (V_SW - V_OFF) / R_0. R_0 hangs from a tap of its own rppd divider, 7 of 40 equal units below VDD12, so
+V_OFF = 7/40 of VDD12 (0.21 V) and the divider's Thevenin resistance counts into R_0. The ring's curve at a fixed
+tail current depends on that current, and the corners trim at different currents; the offset takes from the
+low-current dies at the hot end what their ring gives too much. The shape c(T) comes from the V_BE of a
+diode-connected npn13G2, fed from a bias that does not follow the swing, halved by an rppd divider and compared
+with taps of an rppd ladder by PMOS differential pairs. The fit over the three corners uses one pair, whose tap
+sits at 26 of the ladder's 96 units and whose falling branch feeds 21 output units; two more pairs (taps at 28 and
+30 units) are drawn without output units, as spares for a later refit. The pair's branch current and 15 units of
+I_0's share are summed into I_COMP, and R_0's sink, its copies and the pair's outputs sit under cascodes held at
+one drain voltage, so that I_COMP follows neither VBP nor its own node. The trim DAC (caltide_trimdac) scales
+I_COMP into the ring's reference I_REF by M(code):
 
-- codes 0 to 63 (trim6 low): M = (185 + code) / 260
-- codes 64 to 127 (trim6 high): M = (121 + code) / 193
+- codes 0 to 63 (trim6 low): M = (208 + code) / 288
+- codes 64 to 127 (trim6 high): M = (144 + code) / 220
 
-The six low bits switch unit devices beside a base of 185 units, and trim6 scales the DAC's input diode, so no
-step exceeds 1/185 of the current while the range (1.81) covers the process corners.
+The six low bits switch unit devices beside a base of 208 units, and trim6 scales the DAC's input diode, so no
+step of M exceeds 1/208 while the range (1.71) covers the process corners. Inside the macro f steps by about 1.1
+times M's step, because I_0 follows the swing that I_REF sets.
 
 ::
 
    VDDH --+--[ldo]-- VDD12 --+-----------------+------------------+--------------+
    VBG ---'                  |                 |                  |              |
                           [tcgen]--I_COMP-->[trimdac]--I_REF-->[rbias]--VBN,VBP-->[ring]--OUTP,OUTN-->[d2s]--> CLK
-                             ^ I_0 = V_SW/R_0    ^ trim0..trim6     |
+                             ^ I_0 = (V_SW-V_OFF)/R_0 ^ trim0..trim6 |
                              +------------------------------ VBP --+
 
 Pins
@@ -124,8 +130,8 @@ passives, ff at 125 C and 3.0 V) were run once by make crossings and are listed 
 Frequency and drift
 -------------------
 
-From the clock bench at each corner, recorded in runs/clock_corners.txt, and the crossings in runs/crossings.txt.
-Transistors with the extracted generator.
+From the clock bench at each corner in the CI run on a clean clone of 2026-12-24, recorded in
+runs/clock_corners.txt. Transistors with the extracted generator.
 
 .. list-table::
    :header-rows: 1
@@ -135,54 +141,39 @@ Transistors with the extracted generator.
      - Code
      - f at 27 C, 3.3 V
      - Drift, -40 to 125 C
-     - Highest, at
+     - Largest, at
      - Limit
    * - tt
-     - 68
-     - 12.012 MHz
-     - +0.37% / -0.75%
+     - 64
+     - 12.007 MHz
+     - +0.15% / -0.31%
      - 100 C
      - 1.0%, met
    * - slow_cold
-     - 125
-     - 12.021 MHz
-     - +0.15% / -0.69%
-     - 125 C
+     - 114
+     - 12.016 MHz
+     - +0.37% / -0.46%
+     - -40 C
      - 1.5%, met
    * - fast_hot
-     - 5
-     - 12.000 MHz
-     - +1.21% / -0.64%
-     - 125 C
+     - 9
+     - 12.005 MHz
+     - +0.58% / -1.10%
+     - 100 C
      - 1.5%, met
-   * - ss, bcs passives
-     - 39
-     - 12.006 MHz
-     - 0.52% at worst
-     - 100 C
-     - not a row
-   * - ff, wcs passives
-     - 88
-     - 12.012 MHz
-     - 0.85% at worst
-     - 100 C
-     - not a row
-   * - ff, 125 C, 3.0 V
-     - 5
-     - 12.000 MHz
-     - 1.21% at worst
-     - 125 C
-     - not a row
 
-The trimmed frequency lies within 0.3% of 12.000 MHz at every corner. The drift at tt misses the stretch goal of
-0.4%. At the fast process the part trims near code 5, where the ring's tail current is lowest and its curve
-steepest at the hot end; the generator's shape is a compromise over the three corners, which leaves tt at -0.75%
-near 100 C and fast_hot at +1.21% at 125 C.
+The trimmed frequency lies within 0.3% of 12.000 MHz at every corner, and tt meets the stretch goal of 0.4%. At the
+fast process the part trims near code 9, where the ring's tail current is lowest; its curve bows by 1.1% at
+100 C, where the single compensation pair cannot follow the ring's hot end at that current. At the crossings of
+transistors against passives (make crossings, runs/crossings.txt, not rows) the part trims at codes 26, 94 and 9
+and drifts 0.59% (ss, bcs passives), 0.97% (ff, wcs passives) and 1.10% (ff, 125 C, 3.0 V).
 
 .. image:: drift.png
 
 Trim
 ----
+
+From the clock bench at each corner (runs/clock_corners.txt) and the trimdac bench of the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -193,33 +184,38 @@ Trim
      - slow_cold
      - fast_hot
    * - f at code 0 against code 64
-     - -24.34%
-     - -24.32%
-     - -24.34%
+     - -25.09%
+     - -24.74%
+     - -25.64%
    * - f at code 127 against code 64
-     - +32.64%
-     - +32.69%
-     - +32.41%
+     - +33.73%
+     - +33.35%
+     - +34.27%
    * - f at codes 0, 64, 127
-     - 8.964, 11.848, 15.715 MHz
-     - 6.955, 9.189, 12.193 MHz
-     - 11.784, 15.574, 20.621 MHz
-   * - step of f from the trimmed code
-     - 0.512% / 0.512%
-     - 0.395% / 0.400%
-     - 0.503% / 0.497%
+     - 8.995, 12.007, 16.057 MHz
+     - 7.158, 9.511, 12.684 MHz
+     - 11.457, 15.408, 20.687 MHz
+   * - step of f from the trimmed code, down and up
+     - 0.397% / 0.522%
+     - 0.427% / 0.424%
+     - 0.509% / 0.511%
 
-The trim DAC alone (trimdac bench, DC over all 128 codes on a fixed I_COMP) steps by at most 0.541% of I_REF at
-every corner and at -40 and 125 C, with DNL under 0.02 LSB of its half and no reversal. Over five fixed-seed
-mismatch samples at tt its largest step is 0.539 to 0.553%.
+The trimdac bench runs the DAC inside the bias core: fed by the extracted generator, loaded by rbias, the loop
+through the swing closed, DC over all 128 codes at the corner's temperature, -40, 125 and 27 C. The DAC's own
+ratio I_REF / I_COMP steps by 0.370 to 0.502% at every corner and temperature, with DNL under 0.15 LSB of its half,
+and I_REF rises at every code, the MSB included. I_REF itself steps further, because I_0 follows the swing that
+I_REF sets; I_REF / V_SW, which stands for f and reads 5 to 6% above f's own step, steps by 0.384 to 0.601%, the
+largest at code 0 at 125 C at fast_hot. Over five fixed-seed mismatch samples at tt the ratio's largest step is
+0.480 to 0.491%. The DAC's ideal-input run (trimdac_ideal, 35 uA into a copy of the tail diode) is kept as a block
+check without rows.
 
 .. image:: trim.png
 
 Supply, current, duty cycle and start-up
 ----------------------------------------
 
-From the signoff run that .ci/run made on a clean clone, whose table is kept in runs/signoff_table.md, and the
-clock points in runs/clock_corners.txt. Transistors with the extracted generator.
+From the signoff run that .ci/run made on a clean clone on 2026-12-24, whose table is kept in
+runs/signoff_table.md, and the clock points in runs/clock_corners.txt. Transistors with the extracted generator.
 
 .. list-table::
    :header-rows: 1
@@ -229,16 +225,16 @@ clock points in runs/clock_corners.txt. Transistors with the extracted generator
      - Value
      - Limit
    * - Frequency change over VDDH 3.0 to 3.6 V, code 64
-     - 0.0027% at worst (slow_cold)
+     - 0.002% at worst (fast_hot)
      - 0.2%
    * - Current from VDDH, 27 C, trimmed, tt
-     - 0.436 mA
+     - 0.437 mA
      - 1.0 mA
    * - Duty cycle, every point of the drift sweep
-     - 50.02 to 50.11%
+     - 50.02 to 50.10%
      - 47 to 53%
    * - Start-up, VDDH at 90% to CLK within 1%
-     - 0.93 to 2.79 us (2.79 us at slow_cold)
+     - 1.89 to 4.26 us (4.26 us at slow_cold)
      - 20 us
    * - Highest VDD12 at power-up, whole macro
      - 1.2004 to 1.2013 V
@@ -257,17 +253,29 @@ Compensation generator
      - Value
      - Source
    * - Pair offset sigma, 30 fixed-seed samples, tt
-     - 1.36, 1.00 and 1.07 mV (limit 2.0 mV)
+     - 0.94, 0.90 and 1.10 mV (limit 2.0 mV)
      - offset bench, extracted generator
-   * - I_COMP per volt of swing at 125 C against 25 C
-     - -10.89 to -11.12% over the three corners (row -12.1 to -10.1%)
+   * - I_COMP per volt of its reference V_SW - V_OFF at 125 C against 25 C
+     - -8.60 to -8.73% over the three corners (row -9.7 to -7.7%)
+     - tcgen_alone, extracted generator
+   * - I_COMP per volt of its reference over 40 mV of VBP
+     - 0.084% at most (row 0.1%)
+     - tcgen_alone, extracted generator
+   * - I_COMP over 45 mV of its node
+     - 0.083% at most (row 0.1%)
      - tcgen_alone, extracted generator
    * - Area of the drawn generator
-     - 25,344 um2 (about 250 x 103 um)
+     - 25,850 um2 (about 252 x 104 um)
      - signoff run of signoff/caltide_tcgen.toml
 
+tcgen_alone holds VDD12 at 1.2 V, as the regulator does, VBP 0.65 V below it and ICOMP on a copy of the DAC's
+upper input diode (220 fingers), at -40, 27 and 125 C. The offset divider is 40 equal rppd units of 0.5 by 10.7 um
+(about 5 uA from VDD12). The voff bench reads V_OFF at 210.9 mV at tt with 1.94 mV sigma over 30 fixed-seed
+samples, the OTA's offset and the divider's ratio included, and a change of 0.42 to 0.67 mV from -40 to 125 C over
+the corners; the plan's 3 mV at three sigma and 0.5 mV are not met yet (signoff/pending).
+
 With the pair's output units taken out and I_0's share scaled to the same I_COMP at 27 C, the clock at tt trims
-at the same code (68) and drifts from -4.44% at -40 C to +7.97% at 125 C, against -0.75% to +0.37% with the pair
+at the same code (64) and drifts from -5.20% at -40 C to +7.44% at 125 C, against -0.31% to +0.15% with the pair
 (make compensation, runs/compensation_tt.txt).
 
 The generator is drawn by layout/caltide_tcgen.tcl. Each pair is in common centroid with dummies inside its own
@@ -283,14 +291,15 @@ Real-number model
 
 model/caltide.sv is a timed real-number model with the macro's ports, for the chip's simulations. It reads a
 parameter file that the model bench writes from block runs at the same corner (the generator's current against
-temperature per volt of swing, the ring's frequency and swing against tail current, VDD12 and temperature, the
-DAC's ratio at every code, and VDD12 against VDDH), solves the loop through the swing by a few fixed-point steps,
-and toggles CLK every half period. Against the whole transistor macro at -40, 27 and 125 C at the model's own
-trim code it agrees within 0.076% at tt, 0.047% at slow_cold and 0.140% at fast_hot (model bench, CI run on a
-clean clone, runs/signoff_table.md). The model's own drift follows the transistors' (0.73% at tt, 0.69% at
-slow_cold and 1.21% at fast_hot, against 0.75%, 0.69% and 1.21%).
+temperature per volt of its reference V_SW - V_OFF, the ring's frequency and swing against tail current, VDD12 and
+temperature, the DAC's ratio at every code, and VDD12 against VDDH), solves the loop through the swing,
+I_REF = M(code) c(T) (V_SW(I_REF, T) - V_OFF) / R_0(T), by twenty fixed-point steps, and toggles CLK every half
+period. Against the whole transistor macro at -40, 27 and 125 C at the model's own trim code it agrees within
+0.037% at tt, 0.125% at slow_cold and 0.081% at fast_hot (model bench, CI run on a clean clone, runs/model_corners.txt).
+The model's own drift follows the transistors' (0.31% at tt, 0.43% at slow_cold and 0.96% at fast_hot, against
+0.31%, 0.46% and 1.10%).
 
-.. list-table::
+.. list-table:: Model against the transistors, model minus macro
    :header-rows: 1
    :widths: 25 15 20 20 20
 
@@ -300,26 +309,25 @@ slow_cold and 1.21% at fast_hot, against 0.75%, 0.69% and 1.21%).
      - 27 C
      - 125 C
    * - tt
-     - 68
-     - -0.076%
-     - -0.059%
-     - -0.047%
+     - 64
+     - +0.037%
+     - +0.023%
+     - -0.003%
    * - slow_cold
-     - 125
-     - -0.030%
-     - -0.047%
-     - -0.023%
+     - 114
+     - +0.093%
+     - +0.065%
+     - +0.125%
    * - fast_hot
-     - 5
-     - -0.116%
-     - -0.133%
-     - -0.140%
+     - 9
+     - +0.005%
+     - -0.012%
+     - -0.081%
 
-The model's records are kept in runs/ (make model-records and make model-samples, on the final netlists). Its
-128-code curve lies within 0.067% at tt, 0.045% at slow_cold and 0.143% at fast_hot of the clock bench's points
-(runs/model_trim_curve.txt). Its temperature curve in 5 C steps drifts 0.73%, 0.71% and 1.21%, so no extreme hides
-between the clock bench's eight temperatures (runs/model_temperature_curve.txt). Its trim search, with the target
-at each code's own frequency, returns that code at all 128 codes except code 63 at tt and slow_cold, where the
-curve folds back at the MSB and code 64 is returned (runs/model_trim_search.txt, signoff/pending). With the
-generator of each of 30 fixed-seed mismatch samples at tt its drift is 0.71% on average, 0.14% sigma and 0.99% at
-most (runs/model_samples_tt.txt).
+The model's records are kept in runs/ (make model-records and make model-samples, run on the netlists of the CI run
+above). Its 128-code curve lies within 0.069% at tt and slow_cold and 0.078% at fast_hot of the clock bench's
+points (runs/model_trim_curve.txt). Its temperature curve in 5 C steps drifts 0.33%, 0.43% and 1.01%, so no extreme
+hides between the clock bench's eight temperatures (runs/model_temperature_curve.txt). Its trim search, with the
+target at each code's own frequency, returns that code at all 128 codes at every corner, the MSB included
+(runs/model_trim_search.txt). With the generator of each of 30 fixed-seed mismatch samples at tt, the other blocks
+nominal, its drift is 0.38% on average, 0.10% sigma and 0.61% at most (runs/model_samples_tt.txt).

@@ -400,23 +400,25 @@ Tails under 0.15 V with the generator in the loop
    generator (xgen in the deck, as in the macro) the tail runs 20 to 59 uA over the corners, codes 0 and 127 and
    -40 to 125 C, and the deck reads the generator's own tails through copies held at their nets' voltages. The
    generator's OTA tail then kept only 0.117 V at fast_hot. Fixes: the replica OTA's bias mirror (MOBD, MO5, MO7)
-   at L = 1 um instead of 2 um, and the generator's OTA tail at W/L = 2 from a bias diode of W/L = 8. At slow_cold
-   the ring tail keeps 0.175 V, the replica tail 0.183 V and the replica OTA's tail 0.161 V; the generator's OTA
-   tail keeps at least 0.21 V at fast_hot (ref_loop).
+   at L = 1 um instead of 2 um, and the generator's OTA tail at W/L = 2 from a bias diode of W/L = 8. On the
+   generator with the swing offset (signoff run in the working tree before the DAC's base went to 208), bias_loop
+   at slow_cold gives the ring tail 0.159 V, the replica tail 0.153 V, the replica OTA's tail 0.164 V and the
+   generator's OTA tail 0.181 V, and every tail keeps at least 0.168 V at tt and fast_hot.
 
 ring_law stopped at 100 C at tt again
    In make ring-sizes the 42 uA point at 100 C at tt stopped with 'timestep too small' at node vbg, with the
    deck's nodeset on VDD12 in place. Fix: 1 pF on vbg, the chip bandgap's output capacitance, in the deck.
 
 Diode share in the ring cell, three sizings
-   make ring-sizes (runs/ring_sizes.txt) runs ring_law at tt on the ring as built and on three variants, each a
-   sed on the ring's netlist alone: input pairs four times as wide, loads (diode and bias halves) of 3.0 um instead
-   of 3.6 um while the replica keeps its own, and both. Wider pairs leave the share at 37 to 45% and steepen the
-   curve (k(125 C)/k(27 C) from 0.91 to 0.86). The narrower loads bring the share to 46 to 52%, because a ring load
-   weaker than the replica's takes the cell's low level below VBP, but they leave the ring tail 0.116 V at 60 uA
-   at tt, and the spread of k(125 C)/k(27 C) between 27 and 60 uA stays 1.8%, as built. The share in the ring is
-   not what sets the ring's dependence on its tail current, so none of the variants was taken, and the share stays
-   listed with its three attempts.
+   make ring-sizes (runs/ring_sizes.txt) runs ring_law at tt at 18 to 60 uA on the ring as built and on three
+   variants, each a sed on the ring's netlist alone. As built the diode half carries 37 to 45% of the tail at the
+   node minimum. Input pairs four times as wide leave it at 37 to 45% and steepen the curve (k(125 C)/k(27 C) 0.85
+   to 0.86 against 0.89 to 0.92). Loads (diode and bias halves) of 3.0 um instead of 3.6 um, while the replica keeps
+   its own, bring it to 46 to 53%, because a ring load weaker than the replica's takes the cell's low level below
+   VBP, but they leave the ring tail 0.116 V at 60 uA at tt, and k(125 C)/k(27 C) still spans 0.895 to 0.922 from
+   18 to 60 uA, as built 0.893 to 0.918. Both together give 46 to 54% on the steeper curve. The share in the ring
+   is not what sets the ring's dependence on its tail current, so none of the variants was taken, and the share
+   stays listed with its three attempts.
 
 I_COMP following its node
    trim6 moves the DAC's input node by about 45 mV, and I_COMP moved by 0.45 to 0.50% with it (tcgen_alone with
@@ -444,6 +446,27 @@ Start-up stalled with cascodes biased from I_0
    zero-current state, so the reference could not leave it: ref_release ended at 0.001 uA at tt and 0.00002 uA at
    slow_cold. Fix: MPC, MCD's feed, is a copy of MBR, which carries current from power-up. ref_release then ends
    at 12.39, 11.93 and 12.08 uA at tt, slow_cold and fast_hot.
+
+Trim DAC judged inside the bias core
+   With the DAC fed by the extracted generator and loaded by rbias, loop closed (trimdac bench), I_REF steps by 1.4
+   to 1.7 times the DAC's own ratio, because the loop through the swing adds to each step, so the trim_step rows
+   missed at 0.70 to 0.86% although f's steps at the trimmed codes were 0.42 to 0.54% (clock bench). Fix: the
+   DAC's rows judge its own ratio I_REF / I_COMP at the bias core's node voltages, and f's steps to both
+   neighbours of the trimmed code are rows of the clock bench. I_REF / V_SW, which the bench also prints, reads 5 to
+   6% above f's own step. With a base of 200 units f stepped by about 0.56% at the fast corners, since the loop
+   multiplies M's step by about 1.09 at tt and 1.11 at fast_hot at 27 C, so the base is 208 units, the upper input
+   diode 220 and the lower 288 fingers: M = (208 + code) / 288 below code 64 and (144 + code) / 220 above, a range
+   of 1.706. The bench switches its bits at once (the earlier ramped bits gave the same steps within 0.001% at six
+   times the CPU) and drops the first point of each sweep, because an operating point found from scratch sat up
+   to 0.24% off the swept curve; ref_loop and bias_loop take single operating points from scratch and may carry
+   that offset. At -40 C at slow_cold and ss_bcs nearly every code falls back through gmin and source stepping, so
+   those runs take 11 to 12 minutes of CPU.
+
+Loose reltol
+   A whole-macro point at tt, code 64, was run at the configuration's reltol of 1e-4 and at 1e-3 side by side (make
+   reltol, runs/reltol_tt.txt). At 1e-3 it took 31 s of CPU against 53 s, but its frequency read 0.138% low, its
+   periods spread by 1,431 ppm against 45 ppm and its two closing windows did not agree, so it gave no settled
+   frequency. reltol stays at 1e-4.
 
 Swing offset chosen from the model's estimate
    make swing-offsets (runs/swing_offsets.txt) runs the model's block runs at the three corners and the three
@@ -477,6 +500,16 @@ Offset divider and the generator's area
    fingers of 6.25 um and MFC three of 5 um so that the cascodes do not set the band's height, which brought the
    cell to 25,850 um2. Splitting MCD into three series units and moving MCO1 beside the output units each made
    the cell larger, through the router's extra tracks.
+
+V_OFF's error and the generator's OTA
+   The voff bench (signoff/caltide_tcgen.toml) takes I_0 of the extracted generator at two swings and solves
+   I_0 = (V_SW - V_OFF) / R for V_OFF, so the OTA's offset and the divider's ratio are both in it. As built it reads
+   210.9 mV at tt with 1.94 mV sigma over 30 fixed-seed samples, 5.8 mV at three sigma against the plan's 3 mV, and
+   it moves from -40 to 125 C by 0.42 mV at tt, 0.46 mV at slow_cold and 0.67 mV at fast_hot against 0.5 mV. One
+   attempt: the OTA's pair at 10/2 um in two fingers each, placed ABBA, and its loads at 4/8 um, which kept the
+   reference loop at 59 degrees or more, gave 1.32 mV sigma, but V_OFF then moved by 0.78 to 1.40 mV over
+   temperature, since the longer loads shift the OTA's systematic offset with temperature. It was not taken, and the
+   tolerance is listed as open.
 
 Real-number model
 -----------------

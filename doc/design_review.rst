@@ -138,8 +138,8 @@ Review of the first cut and of the changed plan
      - A step of 0.6% lets the nearer code lie 0.31% from 12 MHz.
      - medium
      - B = 182, so a step is at most 0.5495% of f. R21 later set B to 185.
-     - trimdac bench, rows trim_step, trim_dnl and trim_monotonic. The clock bench prints step_down_pct and
-       step_up_pct.
+     - trimdac bench inside the bias core, rows trim_step (the DAC's ratio), trim_step_smallest, trim_dnl and
+       trim_monotonic; the clock bench's rows trim_fstep_up and trim_fstep_down on f's steps from the trimmed code.
    * - R12
      - A frequency point ignores the rest of its record once two windows agree.
      - medium
@@ -158,8 +158,8 @@ Review of the first cut and of the changed plan
      - The bits' gates are switched, so no switch carries current (at most 0.02 mV). Bits are repeated unit
        instances. The base and the input diode are one device each with fingers, because their errors only move
        B and the gain, which the trim removes.
-     - trimdac bench over all 128 codes at the three corners and at -40 and 125 C, and five fixed-seed mismatch
-       samples at tt (row trim_step_mismatch).
+     - trimdac bench over all 128 codes at the three corners and at -40, 27 and 125 C, inside the bias core, and
+       five fixed-seed mismatch samples at tt (row trim_step_mismatch); trimdac_ideal keeps the ideal-input run.
    * - R15
      - The record of what the pairs do compares two operating points.
      - medium
@@ -178,8 +178,10 @@ Review of the first cut and of the changed plan
      - The replica OTA's NMOS input has no headroom once its inputs sit at VBP.
      - high
      - PMOS input pairs in the replica OTA and in the generator's OTA.
-     - bias_loop prints the ring, replica and OTA tail headroom at codes 0 and 127 and at -40 and 125 C.
-       ref_loop prints the generator OTA tail's drain-source voltage, as the extracted generator names no devices.
+     - bias_loop, fed by the extracted generator, prints the ring, replica and OTA tail headroom and the
+       generator's pair and OTA tails (through copies held at their nets' voltages) at codes 0 and 127 and at -40,
+       27 and 125 C; ref_loop prints the generator OTA tail's headroom the same way. Every tail keeps 0.153 V or
+       more at slow_cold.
    * - R18
      - With code 64 at 12.000 MHz slow_cold cannot reach 11.964 MHz.
      - high
@@ -295,8 +297,10 @@ the three pairs, the matched redraw and the trim lock, and are not in this table
      - V_OFF had no tolerance: a constant error of about 4 mV or a drift of 0.5 mV over temperature costs the
        drift its margin, and the OTA's offset is about 1.75 mV sigma.
      - medium
-     - V_OFF is a ratio of VDD12 from 40 equal units. The OTA's devices are not enlarged yet.
-     - Open in signoff/pending (v_off_tolerance): no mismatch run of V_OFF's error has been made.
+     - V_OFF is a ratio of VDD12 from 40 equal units. The OTA's devices are not enlarged yet; one enlargement was
+       tried and not taken.
+     - voff bench of signoff/caltide_tcgen.toml (30 samples at tt: 1.94 mV sigma; 0.42 to 0.67 mV over
+       temperature). Open in signoff/pending (v_off_tolerance).
 
 Cases that held
 ---------------
