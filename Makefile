@@ -8,7 +8,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-png test unit signoff clock pending record compensation ring-law crossings voff-samples clean \
+.PHONY: all netlists layout layout-png test unit signoff clock pending record compensation ring-law crossings clean \
 	reltol swing-offsets ring-sizes generator-fit \
 	model-test model model-records model-samples startup-record plots
 
@@ -192,12 +192,6 @@ ring-sizes: netlists layout
 reltol: netlists layout
 	{ echo "Written by make reltol: signoff sim of the bench reltol (python3 -m caltide.tolerance) at tt."; echo; \
 	  signoff sim signoff/caltide.toml reltol --corner tt --out build/signoff/reltol.tt; } 2>&1 | sed 's#$(CURDIR)/##g' > runs/reltol_tt.txt
-
-# V_OFF over 30 fixed-seed mismatch samples of the extracted generator at tt
-voff-samples: netlists layout
-	{ echo "Written by make voff-samples: signoff sim of the bench voff of signoff/caltide_tcgen.toml at tt, 30 samples."; echo; \
-	  signoff sim signoff/caltide_tcgen.toml voff --corner tt --samples 30 --out build/signoff/voff.samples; } 2>&1 \
-	  | sed 's#$(CURDIR)/##g' > runs/voff_samples.txt
 
 # the model's trimmed curves for a range of V_OFF at the corners and crossings, against tt's, and at V_OFF = 0
 # against the whole macro's curves in the clock records

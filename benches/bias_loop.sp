@@ -31,8 +31,8 @@ xwire_vbp vbp 0 cparasitic c=30f
 vinject sinkgate otaout dc 0 ac 0
 iinject 0 sinkgate dc 0 ac 0
 
-* the extracted generator names nets, not devices: a copy of each pair tail (and of both parts of R_0's ota tail,
-* MOT from nbr and MOQ from pbias) outside the circuit, held by controlled sources at the tail's own gate, source and drain voltages, gives its vdsat
+* the extracted generator names nets, not devices: a copy of each pair tail (and of R_0's ota tail) outside
+* the circuit, held by controlled sources at the tail's own gate, source and drain voltages, gives its vdsat
 ecs cs 0 vdd12 0 1
 ecg1 cg1 0 xgen.pbias 0 1
 ecd1 cd1 0 xgen.ts1 0 1
@@ -43,8 +43,7 @@ ecd4 cd4 0 xgen.ota_s 0 1
 xcopy1 cd1 cg1 cs cs sg13_lv_pmos w=2u l=2u ng=1 m=1
 xcopy2 cd2 cg1 cs cs sg13_lv_pmos w=2u l=2u ng=1 m=1
 xcopy3 cd3 cg1 cs cs sg13_lv_pmos w=2u l=2u ng=1 m=1
-xcopy4 cd4 cg4 cs cs sg13_lv_pmos w=0.5u l=1u ng=1 m=1
-xcopy5 cd4 cg1 cs cs sg13_lv_pmos w=1u l=2u ng=1 m=1
+xcopy4 cd4 cg4 cs cs sg13_lv_pmos w=2u l=1u ng=1 m=1
 
 * the operating point of the bias core with the extracted generator can fail to converge from zero; the rail is known
 .nodeset v(vdd12)=1.2
@@ -116,7 +115,7 @@ foreach celsius -40 27 125
     let pair1_tail_headroom_v = pair1_tail_vds_v - abs(@n.xcopy1.nsg13_lv_pmos[vdss])
     let pair2_tail_headroom_v = pair2_tail_vds_v - abs(@n.xcopy2.nsg13_lv_pmos[vdss])
     let pair3_tail_headroom_v = pair3_tail_vds_v - abs(@n.xcopy3.nsg13_lv_pmos[vdss])
-    let ref_ota_tail_headroom_v = ref_ota_tail_vds_v - max(abs(@n.xcopy4.nsg13_lv_pmos[vdss]), abs(@n.xcopy5.nsg13_lv_pmos[vdss]))
+    let ref_ota_tail_headroom_v = ref_ota_tail_vds_v - abs(@n.xcopy4.nsg13_lv_pmos[vdss])
     echo "temp_c = $celsius code = $code"
     print icomp_ua iref_ua vbp_v swing_v diode_share replica_low_mv vbp_copy_mv
     print ring_tail_headroom_v replica_tail_headroom_v ota_tail_headroom_v

@@ -35,28 +35,24 @@ vr0copy r0copy0 0 0.1
 xr0copy1 r0copy0 r0copy1 0 rppd w=1u l=11.16u m=1 b=0
 xr0copy2 r0copy1 0 0 rppd w=1u l=11.16u m=1 b=0
 
-* the OTA tail as drawn (MOT from nbr and MOQ from pbias), held at the extracted tail's gate, source and drain
-* voltages, gives its vdsat
+* the OTA tail as drawn (MOT), held at the extracted tail's gate, source and drain voltages, gives its vdsat
 ecs cs 0 vdd12 0 1
 ecg cg 0 xgen.nbr 0 1
 ecd cd 0 xgen.ota_s 0 1
-ecq cq 0 xgen.pbias 0 1
-xtailcopy cd cg cs cs sg13_lv_pmos w=0.5u l=1u ng=1 m=1
-xtailcopyq cd cq cs cs sg13_lv_pmos w=1u l=2u ng=1 m=1
+xtailcopy cd cg cs cs sg13_lv_pmos w=2u l=1u ng=1 m=1
 
-* From zero, Newton's iteration can land on the bias core's unstable low-current equilibrium (I_0 of 1 to 1.4 uA at
-* -40 C at slow_cold, with or without nodesets; a transient from that point leaves it within 10 us). The operating
-* point is therefore found by a transient of 20 us from zero with the supplies on (ngspice's optran), as at power-up
+* the operating point of the bias core with the extracted generator can fail to converge from zero; the rail is known
+.nodeset v(vdd12)=1.2
+
 .control
 set num_threads=1
-optran 0 0 0 50n 20u 0
 foreach celsius -40 27 125
   option temp=$celsius
   op
   let i0_ua = 1e6 * (v(xgen.r0top) - v(xgen.vr0)) * abs(i(vr0copy)) / 0.1
   let vsw_v = v(vdd12) - v(vbp)
   let ota_tail_vds_v = v(vdd12) - v(xgen.ota_s)
-  let ota_tail_headroom_v = ota_tail_vds_v - max(abs(@n.xtailcopy.nsg13_lv_pmos[vdss]), abs(@n.xtailcopyq.nsg13_lv_pmos[vdss]))
+  let ota_tail_headroom_v = ota_tail_vds_v - abs(@n.xtailcopy.nsg13_lv_pmos[vdss])
   echo "temp_c = $celsius"
   print i0_ua vsw_v ota_tail_vds_v ota_tail_headroom_v
 

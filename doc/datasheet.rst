@@ -269,11 +269,10 @@ Compensation generator
      - signoff run of signoff/caltide_tcgen.toml
 
 tcgen_alone holds VDD12 at 1.2 V, as the regulator does, VBP 0.65 V below it and ICOMP on a copy of the DAC's
-upper input diode (220 fingers), at -40, 27 and 125 C. The offset divider is 40 equal rppd units of 0.7 by 14.98 um
-(about 5 uA from VDD12). The voff bench reads V_OFF at 209.9 to 210.1 mV at tt over temperature, with 0.807 mV sigma
-over 30 fixed-seed samples of the extracted generator, the OTA's offset and the divider's ratio included
-(runs/voff_samples.txt), and a change of 0.21, 0.13 and 0.33 mV from -40 to 125 C at tt, slow_cold and fast_hot
-(row voff_change).
+upper input diode (220 fingers), at -40, 27 and 125 C. The offset divider is 40 equal rppd units of 0.5 by 10.7 um
+(about 5 uA from VDD12). The voff bench reads V_OFF at 210.9 mV at tt with 1.94 mV sigma over 30 fixed-seed
+samples, the OTA's offset and the divider's ratio included, and a change of 0.42 to 0.67 mV from -40 to 125 C over
+the corners; the plan's 3 mV at three sigma and 0.5 mV are not met yet (signoff/pending).
 
 With the pair's output units taken out and I_0's share scaled to the same I_COMP at 27 C, the clock at tt trims
 at the same code (64) and drifts from -5.20% at -40 C to +7.44% at 125 C, against -0.31% to +0.15% with the pair

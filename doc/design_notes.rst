@@ -511,26 +511,6 @@ V_OFF's error and the generator's OTA
    temperature, since the longer loads shift the OTA's systematic offset with temperature. It was not taken, and the
    tolerance is listed as open.
 
-V_OFF's error, second attempt
-   The voff bench's V_OFF is the intercept of I_0 against the swing, so an OTA offset that follows VBP moves it.
-   As built the OTA's loads (2/4 um at 0.3 uA) sat 120 mV below REFGATE and its gain was about 40, which gave 2.3 to
-   4.7 mV of systematic offset from -40 to 125 C at tt, and with the bench's samples split by device group the loads
-   gave 1.47 mV sigma, the pair 1.32 mV and the divider 0.74 mV. Fix: the pair at 22/2 um in four fingers a side,
-   ABBA twice; the loads at 1.5/21 um, the current density per square of MF, so that ota_d sits at REFGATE's voltage;
-   the tail's main part a copy of I_0 (MOQ, half a unit of the PMOS bias mirror) so that the loads keep that density
-   at every swing and temperature, and a small part from MBR (MOT at 0.5/1 um) for start-up; the divider's units at
-   0.7 by 14.98 um. The systematic offset is then 0.24 to 0.29 mV, V_OFF moves by 0.21, 0.13 and 0.33 mV over
-   temperature at tt, slow_cold and fast_hot (row voff_change), and 30 samples give 0.807 mV sigma, 2.42 mV at three
-   sigma (runs/voff_samples.txt). ref_loop keeps 58.0 degrees at worst, bias_loop 48.8 degrees at fast_hot against
-   52.2 before, and the cell's area stays 25,850 um2.
-
-ref_loop on the unstable low-current equilibrium
-   With the OTA's tail following I_0, ref_loop's operating point at -40 C at slow_cold came out at I_0 of 0.9 to 1.4
-   uA, with or without nodesets on REFGATE, VBP and ICOMP, and a phase margin of 276 degrees. A transient from that
-   point leaves it within 10 us, so it is an unstable equilibrium of the bias core that Newton's iteration finds.
-   Fix: ref_loop finds its operating point by ngspice's transient operating point (optran, 20 us from zero with the
-   supplies on), which gives 13.15 uA and 60.1 degrees there.
-
 Real-number model
 -----------------
 

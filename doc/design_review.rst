@@ -297,11 +297,10 @@ the three pairs, the matched redraw and the trim lock, and are not in this table
      - V_OFF had no tolerance: a constant error of about 4 mV or a drift of 0.5 mV over temperature costs the
        drift its margin, and the OTA's offset is about 1.75 mV sigma.
      - medium
-     - V_OFF is a ratio of VDD12 from 40 equal units of 0.7 um. The OTA's pair is 44 um2 a side, its loads sit at
-       MF's current density and its tail follows I_0, so it has no systematic offset to drift.
-     - voff bench of signoff/caltide_tcgen.toml, row voff_change (0.21, 0.13 and 0.33 mV over temperature at tt,
-       slow_cold and fast_hot); 30 fixed-seed samples at tt by make voff-samples (runs/voff_samples.txt): 0.807 mV
-       sigma, 2.42 mV at three sigma.
+     - V_OFF is a ratio of VDD12 from 40 equal units. The OTA's devices are not enlarged yet; one enlargement was
+       tried and not taken.
+     - voff bench of signoff/caltide_tcgen.toml (30 samples at tt: 1.94 mV sigma; 0.42 to 0.67 mV over
+       temperature). Open in signoff/pending (v_off_tolerance).
 
 Cases that held
 ---------------

@@ -14,8 +14,7 @@ set r0_length 22.32
 # the offset divider, equal units from VDD12 to VSS with r0top after offset_top of them
 set offset_units 40
 set offset_top 7
-set offset_width 0.7
-set offset_length 14.98
+set offset_length 10.7
 set divider_units 10
 set divider_length 190.0
 # rb is b=5 in the schematic, so its straight units add up to the model's leff
@@ -291,7 +290,7 @@ set misc_nmos_items [list {ncas ncas VSS 0.5 12} {pbias ncas pbias_c 5 1} \
     {ICOMP ncas share_c 6.25 1} {ICOMP ncas share_c 6.25 1} {ICOMP ncas share_c 6.25 1} \
     {ICOMP ncas share_c 6.25 1} {ICOMP ncas share_c 6.25 1} {ICOMP ncas share_c 6.25 1} \
     {vr0 ncas r0_c 5 1} {vr0 ncas r0_c 5 1} {vr0 ncas r0_c 5 1} {ICOMP ncas sb1_c 5.25 1} {ICOMP ncas sb1_c 5.25 1} \
-    {kick REFGATE VSS 0.5 4} {ICOMP kick VSS 0.5 10}]
+    {ota_d ota_d VSS 2 4} {REFOUT ota_d VSS 2 4} {kick REFGATE VSS 0.5 4} {ICOMP kick VSS 0.5 10}]
 
 # each pair's loads in common centroid; the output units of all pairs share one pool
 proc load_items {k} {
@@ -324,21 +323,17 @@ foreach item [repeat 5 {pbias pbias VDD12 2 2}] {
 foreach k {1 2 3} units $tail_units {
     for {set u 0} {$u < $units} {incr u} {lappend mirror_items [list ts$k pbias VDD12 2 2]}
 }
-lappend mirror_items {ota_s pbias VDD12 1 2} {VDD12 VDD12 VDD12 2 2}
-set bias_items [concat [list {VDD12 VDD12 VDD12 2 2} {nbr nbr VDD12 8 1} {ota_s nbr VDD12 0.5 1} \
+lappend mirror_items {VDD12 VDD12 VDD12 2 2}
+set bias_items [concat [list {VDD12 VDD12 VDD12 2 2} {nbr nbr VDD12 8 1} {ota_s nbr VDD12 2 1} \
     {kick nbr VDD12 0.5 10} {vbe nbr VDD12 0.5 10} {ncas nbr VDD12 2 1}] [repeat 10 {vbe nbr VDD12 2 1}] [list {VDD12 VDD12 VDD12 2 2}]]
-# the OTA pair in four fingers a side, ABBA twice between dummies; its loads side by side
-set ota_items [concat [list {ota_s ota_s ota_s 5.5 2}] \
-    [lrepeat 2 {ota_d vr0 ota_s 5.5 2} {REFOUT VBP ota_s 5.5 2} {REFOUT VBP ota_s 5.5 2} {ota_d vr0 ota_s 5.5 2}] \
-    [list {ota_s ota_s ota_s 5.5 2}]]
-set ota_load_items {{ota_d ota_d VSS 1.5 21} {REFOUT ota_d VSS 1.5 21}}
+set ota_items {{ota_s ota_s ota_s 5 1} {ota_d vr0 ota_s 5 1} {REFOUT VBP ota_s 5 1} {ota_s ota_s ota_s 5 1}}
 
 # bands from the bottom; flipped rows send their pins down
 set bands [list \
     [list [list res_group 0.5 10 0.9 top $ladder_columns [dict create ladder [list 1 $ladder_nodes]]] \
           [list res_group 1 [expr {$r0_length / $r0_units}] 1.4 top [string_columns r0 $r0_units] \
               [dict create r0 [list 1 [string_nodes r0top vr0 $r0_units]]]] \
-          [list res_group $offset_width $offset_length 0.9 top [string_columns offset $offset_units] \
+          [list res_group 0.5 $offset_length 0.9 top [string_columns offset $offset_units] \
               [dict create offset [list 1 $offset_nodes]]] \
           [list res_group 0.5 [expr {$divider_length / $divider_units}] 0.9 top $divider_columns \
               [dict create upper [list 1 [string_nodes vbe vt $divider_units]] \
@@ -348,7 +343,7 @@ set bands [list \
     [list [list mos_group n VSS 1 $refgate_items] [list npn_group] [list mos_group n VSS 0 $misc_nmos_items]] \
     [list [list mos_group n VSS 1 [load_items 1]] [list mos_group n VSS 1 [load_items 2]]] \
     [list [list mos_group n VSS 0 [load_items 3]] [list mos_group n VSS 0 [lindex $output_items 0]]] \
-    [list [list mos_group n VSS 1 [lindex $output_items 1]] [list mos_group n VSS 1 $ota_load_items]] \
+    [list [list mos_group n VSS 1 [lindex $output_items 1]]] \
     [list [list mos_group p ts1 0 [pair_items 1] 1] [list mos_group p ts2 0 [pair_items 2] 1] \
           [list mos_group p ts3 0 [pair_items 3] 1] [list mos_group p ota_s 0 $ota_items] \
           [list mos_group p VDD12 0 $mirror_items] [list mos_group p VDD12 0 $bias_items]]]
