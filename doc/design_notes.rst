@@ -514,11 +514,13 @@ V_OFF's error and the generator's OTA
 V_OFF's error, second attempt, reverted
    Split by device group, the voff bench's samples gave the OTA's loads 1.47 mV sigma, its pair 1.32 mV and the
    divider 0.74 mV, and the OTA had 2.3 to 4.7 mV of systematic offset over temperature at tt (loads 120 mV below
-   REFGATE, gain about 40). The attempt: pair 22/2 um in four fingers a side, loads 1.5/21 um at MF's current density,
+   REFGATE, gain about 40; signoff sim of the voff bench at tt with each group's mismatch alone, and a probe of the
+   OTA's nodes). The attempt, commit d2b80d6: pair 22/2 um in four fingers a side, loads 1.5/21 um at MF's current density,
    the tail's main part a copy of I_0 with a start-up part of 1/16 of MBR, divider units 0.7 by 14.98 um. On the
    extracted generator V_OFF then moved by 0.21, 0.13 and 0.33 mV over temperature and spread 0.807 mV sigma over 30
-   samples, and the clock bench at tt drifted 0.269%. But the bias core's low-current state became sticky: on a clean
-   clone the startup bench at slow_cold gave no periods, trimdac at slow_cold found no operating point at -40 C, and
+   samples (signoff sim of the voff bench at each corner and with 30 samples at tt), and the clock bench at tt drifted
+   0.269% (signoff sim at tt). But the bias core's low-current state became sticky: in the CI run of d2b80d6 on a
+   clean clone the startup bench at slow_cold gave no periods, trimdac at slow_cold found no operating point at -40 C, and
    the model's generator block run at tt found none either. Cause: with the tail following I_0, the OTA has almost no
    current in the zero-current state. The change was reverted; the next attempt keeps the tail's start-up part large
    enough to leave that state at every corner, checked with startup and trimdac at slow_cold before the rest.
