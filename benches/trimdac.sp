@@ -21,17 +21,27 @@ cring_vbp vbp 0 150f
 
 * the sweep source counts the codes and every bit switches at once; bits ramped over a count gave steps
 * that agreed within 0.001% at six times the cpu time. The sweep runs codes 1, 0, 1, 2 ... 127 and drops its
-* first point, because an operating point found from scratch at ff and 27 C sat 0.12% off the swept curve
+* first point, because an operating point found from scratch at ff and 27 C sat 0.12% off the swept curve.
+* At slow_cold Newton fails at carries, and at 20 of them (codes 0 to 18 and 64 to 82 at -40 C) ngspice falls
+* back to its transient operating point, the end of a 10 us transient rather than a DC solution: up to 0.06%
+* off the curve (steps that alternate, dnl 0.14 for 0.07) at some 15 s of cpu each. Counted down from 0, the
+* sweep ramps a carry's bits (and code 1 to 0) over 10 steps and jumps bit 0 alone: no swept code falls back
+* to a transient, and slow_cold takes about 100 s of cpu for 760. At tt the half-on switches of a ramp send it to gmin stepping at six times the cpu of the jumps, so
+* only a cold corner ramps
 .func bitof(n, d) {floor(n / d) - 2 * floor(n / (2 * d))}
-.func codeof(n) {abs(floor(n + 0.5) - 1)}
+.func rbit(m, d) {bitof(floor(m), d) + (m - floor(m)) * (bitof(floor(m) + 1, d) - bitof(floor(m), d))}
+.func pairof(n) {floor((n - 10) / 11)}
+.func stepof(n) {n - 10 - 11 * pairof(n)}
+.func rampof(n) {n < 10 ? 1 - n / 10 : 2 * pairof(n) + min(stepof(n), 1) + max(stepof(n) - 1, 0) / 10}
+.func codeof(n) {n > -0.5 ? abs(floor(n + 0.5) - 1) : rampof(floor(0.5 - n))}
 vcount count 0 0
-bcode0 code0 0 v = 1.2 * bitof(codeof(v(count)), 1)
-bcode1 code1 0 v = 1.2 * bitof(codeof(v(count)), 2)
-bcode2 code2 0 v = 1.2 * bitof(codeof(v(count)), 4)
-bcode3 code3 0 v = 1.2 * bitof(codeof(v(count)), 8)
-bcode4 code4 0 v = 1.2 * bitof(codeof(v(count)), 16)
-bcode5 code5 0 v = 1.2 * bitof(codeof(v(count)), 32)
-bcode6 code6 0 v = 1.2 * bitof(codeof(v(count)), 64)
+bcode0 code0 0 v = 1.2 * rbit(codeof(v(count)), 1)
+bcode1 code1 0 v = 1.2 * rbit(codeof(v(count)), 2)
+bcode2 code2 0 v = 1.2 * rbit(codeof(v(count)), 4)
+bcode3 code3 0 v = 1.2 * rbit(codeof(v(count)), 8)
+bcode4 code4 0 v = 1.2 * rbit(codeof(v(count)), 16)
+bcode5 code5 0 v = 1.2 * rbit(codeof(v(count)), 32)
+bcode6 code6 0 v = 1.2 * rbit(codeof(v(count)), 64)
 rcode0 code0 trim0 1k
 rcode1 code1 trim1 1k
 rcode2 code2 trim2 1k
@@ -56,10 +66,15 @@ set figures = ( step_max_pct step_min_pct dnl_max_lsb inl_max_lsb monotonic rati
 + drain_offset_min_mv drain_offset_max_mv own_current_ua start_offset_pct mstep_max_pct mstep_min_pct )
 
 * the corner's own temperature, both ends of the range and the trim temperature; a pass at the corner's
-* own temperature is not run again but takes the first pass's figures
+* own temperature is not run again but takes the first pass's figures. A cold corner ramps its carries at -40
+* and 27 C (slow_cold's 27 C pass fell back to transients too); every other pass jumps, exactly as before
+set corner = 27
+if $?temp
+  set corner = $temp
+end
 foreach pass 1 2 3 4
   set suffix = ""
-  set celsius = 0
+  set celsius = $corner
   if $pass = 2
     set suffix = "_cold"
     set celsius = -40
@@ -85,22 +100,72 @@ foreach pass 1 2 3 4
     if $pass > 1
       option temp=$celsius
     end
-    dc vcount 0 128 1
+    let ramped = ($corner lt 0) and ($celsius le 27)
+    let points = 129
+    if ramped
+      let points = 705
+      dc vcount 0 -704 -1
+    else
+      dc vcount 0 128 1
+    end
     if $pass = 1
       set first_plot = $curplot
       let corner_celsius = v(celsius)[0]
     end
 
     * a sweep cut short, or one that fell into the zero-current state, must fail rather than read as a flat dac
-    if length(i(vout)) ne 129
+    if length(i(vout)) ne points
       echo "error: the sweep ended before code 127"
       quit 1
     end
-    let all_swing = v(vdd12) - v(vbp)
-    let all_offset = v(icomp) - v(vbn)
-    let all_own = i(vsupply) - i(vcomp) - i(vout)
-    let iref = i(vout)[1,128]
-    let comp = i(vcomp)[1,128]
+
+    * a gate line of a bit that is off sits at vdd12 and is left out; trim6's line is on while the bit is low
+    let drop = abs(v(xdac.gate0) - v(icomp)) * v(code0) / 1.2
+    let drop = drop + (abs(v(xdac.gate1) - v(icomp)) * v(code1) / 1.2 - drop) * (abs(v(xdac.gate1) - v(icomp)) * v(code1) / 1.2 gt drop)
+    let drop = drop + (abs(v(xdac.gate2) - v(icomp)) * v(code2) / 1.2 - drop) * (abs(v(xdac.gate2) - v(icomp)) * v(code2) / 1.2 gt drop)
+    let drop = drop + (abs(v(xdac.gate3) - v(icomp)) * v(code3) / 1.2 - drop) * (abs(v(xdac.gate3) - v(icomp)) * v(code3) / 1.2 gt drop)
+    let drop = drop + (abs(v(xdac.gate4) - v(icomp)) * v(code4) / 1.2 - drop) * (abs(v(xdac.gate4) - v(icomp)) * v(code4) / 1.2 gt drop)
+    let drop = drop + (abs(v(xdac.gate5) - v(icomp)) * v(code5) / 1.2 - drop) * (abs(v(xdac.gate5) - v(icomp)) * v(code5) / 1.2 gt drop)
+    let drop = drop + (abs(v(xdac.gate6) - v(icomp)) * (1.2 - v(code6)) / 1.2 - drop) * (abs(v(xdac.gate6) - v(icomp)) * (1.2 - v(code6)) / 1.2 gt drop)
+    let sweep_swing = v(vdd12) - v(vbp)
+    let sweep_offset = v(icomp) - v(vbn)
+    let sweep_own = i(vsupply) - i(vcomp) - i(vout)
+
+    * the scratch point and then the codes as their bits read, so that a ramp's steps are left out and a code
+    * missed or met twice fails; a ramped sweep meets code 2q at point 10 + 11q and code 2q + 1 one point on
+    let all_iref = vector(129)
+    let all_comp = vector(129)
+    let all_swing = vector(129)
+    let all_offset = vector(129)
+    let all_own = vector(129)
+    let line_drop = vector(129)
+    let met = vector(129) * 0
+    let point = 0
+    while point le 128
+      let at = point
+      if ramped and (point gt 0)
+        let at = 10 + 11 * floor((point - 1) / 2) + (point - 1) - 2 * floor((point - 1) / 2)
+      end
+      let slot = 0
+      if point gt 0
+        let slot = 1 + (v(code0)[at] gt 0.6) + 2 * (v(code1)[at] gt 0.6) + 4 * (v(code2)[at] gt 0.6) + 8 * (v(code3)[at] gt 0.6)
+        let slot = slot + 16 * (v(code4)[at] gt 0.6) + 32 * (v(code5)[at] gt 0.6) + 64 * (v(code6)[at] gt 0.6)
+      end
+      let all_iref[slot] = i(vout)[at]
+      let all_comp[slot] = i(vcomp)[at]
+      let all_swing[slot] = sweep_swing[at]
+      let all_offset[slot] = sweep_offset[at]
+      let all_own[slot] = sweep_own[at]
+      let line_drop[slot] = drop[at]
+      let met[slot] = met[slot] + 1
+      let point = point + 1
+    end
+    if (minimum(met) ne 1) or (maximum(met) ne 1)
+      echo "error: the sweep did not meet every code once"
+      quit 1
+    end
+    let iref = all_iref[1,128]
+    let comp = all_comp[1,128]
     let swing = all_swing[1,128]
     let offset = all_offset[1,128]
     let own = all_own[1,128]
@@ -110,16 +175,7 @@ foreach pass 1 2 3 4
     end
 
     * code 1 from scratch against code 1 on the swept curve
-    let start_offset_pct = 100 * (i(vout)[0] / i(vout)[2] - 1)
-
-    * a gate line of a bit that is off sits at vdd12 and is left out; trim6's line is on while the bit is low
-    let line_drop = abs(v(xdac.gate0) - v(icomp)) * v(code0) / 1.2
-    let line_drop = line_drop + (abs(v(xdac.gate1) - v(icomp)) * v(code1) / 1.2 - line_drop) * (abs(v(xdac.gate1) - v(icomp)) * v(code1) / 1.2 gt line_drop)
-    let line_drop = line_drop + (abs(v(xdac.gate2) - v(icomp)) * v(code2) / 1.2 - line_drop) * (abs(v(xdac.gate2) - v(icomp)) * v(code2) / 1.2 gt line_drop)
-    let line_drop = line_drop + (abs(v(xdac.gate3) - v(icomp)) * v(code3) / 1.2 - line_drop) * (abs(v(xdac.gate3) - v(icomp)) * v(code3) / 1.2 gt line_drop)
-    let line_drop = line_drop + (abs(v(xdac.gate4) - v(icomp)) * v(code4) / 1.2 - line_drop) * (abs(v(xdac.gate4) - v(icomp)) * v(code4) / 1.2 gt line_drop)
-    let line_drop = line_drop + (abs(v(xdac.gate5) - v(icomp)) * v(code5) / 1.2 - line_drop) * (abs(v(xdac.gate5) - v(icomp)) * v(code5) / 1.2 gt line_drop)
-    let line_drop = line_drop + (abs(v(xdac.gate6) - v(icomp)) * (1.2 - v(code6)) / 1.2 - line_drop) * (abs(v(xdac.gate6) - v(icomp)) * (1.2 - v(code6)) / 1.2 gt line_drop)
+    let start_offset_pct = 100 * (all_iref[0] / all_iref[2] - 1)
 
     * trim6 scales the input diode, so each half of the codes has its own lsb; the step between
     * codes 63 and 64 counts in the steps and in monotonicity, not in dnl or inl
