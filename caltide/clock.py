@@ -10,7 +10,7 @@ import re
 import subprocess
 import sys
 
-from . import measure, trim
+from . import measure, shared, trim
 
 TARGET = 12e6
 TRIM_TEMPERATURE = 27.0
@@ -134,6 +134,7 @@ class Bench:
     def __init__(self, environment, netlist=None):
         self.root = pathlib.Path.cwd()
         self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
+        self.store = shared.store_of(self.folder)
         self.header = environment["SIGNOFF_HEADER"]
         self.plain = netlist or environment["SIGNOFF_NETLIST"]
         self.netlist = merged_units(self.plain, self.header, self.folder)
@@ -177,14 +178,18 @@ class Bench:
         (folder / "clock.txt").unlink(missing_ok=True)
         (folder / "clock.sp").write_text(deck(self.root, self.header, netlist, code, temperature, supply, self.vbg,
                                               stop, step_limit))
-        with open(folder / "ngspice.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", "clock.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            # wait4 gives this run's own CPU time while other workers run beside it
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu[(folder.name, stop, step_limit, netlist)] = usage.ru_utime + usage.ru_stime
+        def simulate():
+            with open(folder / "ngspice.log", "w") as log:
+                process = subprocess.Popen(["ngspice", "-b", "clock.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+                # wait4 gives this run's own CPU time while other workers run beside it
+                _, status, usage = os.wait4(process.pid, 0)
+            return [os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime]
+
+        # a point that another bench of this run has simulated is copied from it, with the CPU time that it took
+        returncode, seconds = shared.run_once(self.store, folder / "clock.sp", folder, ("clock.txt", "ngspice.log"), simulate)
+        self.cpu[(folder.name, stop, step_limit, netlist)] = seconds
         measure.check_log(folder / "ngspice.log")
-        if process.returncode != 0 or not (folder / "clock.txt").exists():
+        if returncode != 0 or not (folder / "clock.txt").exists():
             raise measure.MeasureError(f"ngspice failed in {folder}")
         return measure.clock_of_file(folder / "clock.txt", stop, SETTLE, columns=3)
 

@@ -14,7 +14,7 @@ import resource
 import subprocess
 import sys
 
-from . import clock, measure, trim
+from . import clock, measure, shared, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ("model/caltide.sv", "model/caltide_points.sv")
@@ -46,6 +46,9 @@ NOMINAL_SWING = 0.66
 OFFSET_TEMPERATURES = tuple(sorted(set(CURVE_TEMPERATURES) | set(clock.TEMPERATURES)))
 SWING_OFFSETS = (0.0, 0.05, 0.10, 0.12, 0.14, 0.16, 0.18, 0.20, 0.22, 0.25)
 RING_TEMPERATURES = (-40.0, 27.0, 75.0, 125.0)
+# the estimate is held against the macro within 0.1%, and at fast_hot the ring's curve bends between 75 and 125 C
+# more than a cubic through four temperatures follows, so its grid takes the clock bench's eight
+OFFSET_RING_TEMPERATURES = clock.TEMPERATURES
 RING_SUPPLY_POINT = (38e-6, 27.0)
 RING_SUPPLY_STEP = 0.04
 RING_SKIP = 0.25e-6
@@ -258,9 +261,11 @@ def points_of(text, expected):
 class Blocks:
     """Block runs at one corner, each in its own folder under the bench's run folder."""
 
-    def __init__(self, environment, folder=None, header=None, tails=RING_TAILS):
+    def __init__(self, environment, folder=None, header=None, tails=RING_TAILS, temperatures=RING_TEMPERATURES):
         self.tails = tails
+        self.temperatures = temperatures
         self.folder = pathlib.Path(folder or environment["SIGNOFF_DIR"])
+        self.store_folder = pathlib.Path(environment["SIGNOFF_DIR"])
         self.header = header or environment["SIGNOFF_HEADER"]
         self.netlist = environment["SIGNOFF_NETLIST"]
         self.corner = environment.get("SIGNOFF_CORNER", "corner")
@@ -287,10 +292,15 @@ class Blocks:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(text)
         (folder / output).unlink(missing_ok=True)
-        with open(folder / "ngspice.log", "w") as log:
-            finished = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+        def run():
+            with open(folder / "ngspice.log", "w") as log:
+                return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+
+        # a block run that another bench of this run has made (model_drift repeats model's at tt) is copied from it
+        returncode = shared.run_once(shared.store_of(self.store_folder), folder / "run.sp", folder, (output, "ngspice.log"), run)
         measure.check_log(folder / "ngspice.log")
-        if finished.returncode != 0 or not (folder / output).exists():
+        if returncode != 0 or not (folder / output).exists():
             raise measure.MeasureError(f"ngspice failed in {folder}")
         return folder / output
 
@@ -366,7 +376,7 @@ class Blocks:
     def ring_keys(self, vdd12):
         """The centre point of the grid first, then the rest and the point at a higher VDD12."""
         keys = [(*RING_SUPPLY_POINT, vdd12)]
-        keys += [(tail, temperature, vdd12) for tail in self.tails for temperature in RING_TEMPERATURES
+        keys += [(tail, temperature, vdd12) for tail in self.tails for temperature in self.temperatures
                  if (tail, temperature) != RING_SUPPLY_POINT]
         return keys + [(*RING_SUPPLY_POINT, vdd12 + RING_SUPPLY_STEP)]
 
@@ -599,7 +609,10 @@ def main(arguments):
     # one thread for every ngspice, also in the whole-macro decks of caltide.clock
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     os.environ["OMP_NUM_THREADS"] = "1"
-    blocks = Blocks(environment, tails=OFFSET_RING_TAILS if options.swing_offsets else RING_TAILS)
+    if options.swing_offsets:
+        blocks = Blocks(environment, tails=OFFSET_RING_TAILS, temperatures=OFFSET_RING_TEMPERATURES)
+    else:
+        blocks = Blocks(environment)
     model = Model(blocks.folder / "model")
 
     if options.generator_samples:

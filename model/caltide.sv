@@ -12,7 +12,7 @@ module caltide #(
 );
 
   localparam int AXIS_SIZE = 64;
-  localparam int RING_SIZE = 6;
+  localparam int RING_SIZE = 8;
   localparam int CODES = 128;
   localparam int NOMINAL_CODE = 64;
   localparam int LOOP_STEPS = 20;
