@@ -462,6 +462,17 @@ Trim DAC judged inside the bias core
    that offset. At -40 C at slow_cold and ss_bcs nearly every code falls back through gmin and source stepping, so
    those runs take 11 to 12 minutes of CPU.
 
+Trim DAC at -40 C from the transient fallback
+   At slow_cold the trimdac sweep at -40 C lost Newton at most carries, and at 20 codes (0 to 18 and 64 to 82)
+   ngspice fell back to its transient operating point, the end of a 10 us transient rather than a DC solution.
+   Those codes sat up to 0.06% off the curve, so the steps alternated (DNL 0.143 LSB, largest step 0.502% in the CI
+   run of the swing-offset generator), and the run took 764 s of CPU. Fix: at a cold corner the sweep counts down,
+   ramps the bits of every carry over ten steps and jumps bit 0 alone, and reads each code by its bits, so that a
+   code missed or met twice fails the bench. At slow_cold no code then falls back, DNL reads 0.072 LSB, the largest
+   step 0.480% and the smallest 0.377%, at 98 s of CPU (signoff sim of trimdac at slow_cold). tt and fast_hot keep
+   the jumps, because a ramp's half-on switches sent them into gmin stepping at six times the CPU, and their
+   figures are those of the CI run.
+
 Loose reltol
    A whole-macro point at tt, code 64, was run at the configuration's reltol of 1e-4 and at 1e-3 side by side (make
    reltol, runs/reltol_tt.txt). At 1e-3 it took 31 s of CPU against 53 s, but its frequency read 0.138% low, its
@@ -476,6 +487,18 @@ Swing offset chosen from the model's estimate
    within 0.07% at slow_cold, ss_bcs and ff_wcs. This is outside the 0.1% asked of it, but where the estimate from
    ring_law alone was up to 0.5% off, since each corner now has its own generator. The largest difference of a
    corner's curve from tt's falls from 1.76% at V_OFF = 0 to 0.89% at 0.14 to 0.16 V and rises again beyond.
+
+Estimate between the ring grid's temperatures
+   On the refitted generator, the estimate at V_OFF = 0 (the generator as built, no offset added) missed the
+   macro's corner curves by up to 0.16% at fast_hot, and its misses lay at -15, 5, 50 and 100 C, between the ring
+   grid's temperatures of -40, 27, 75 and 125 C, where a cubic through four points does not follow the bend of
+   fast_hot's ring curve. Fix: for the estimate the ring grid takes the clock bench's eight temperatures (the model
+   holds up to eight points an axis). make swing-offsets (runs/swing_offsets.txt) then reproduces the macro within
+   0.070% at fast_hot and ff_hot_low and within 0.100% at slow_cold, but at ff_wcs it is 0.131% off at 75 C and
+   0.113% at 125 C, and at ss_bcs 0.101% at 100 C, so the 0.1% asked of it is still missed at two crossings. Both
+   lie between the ring grid's tail currents (ff_wcs trims at 34.8 uA, between 26 and 38 uA), which is where the
+   next attempt would add points. The same record shows every added offset widening the corners' spread from tt's
+   (0.88% as built, 1.14% with 50 mV more, 1.50% with 100 mV more), so no larger V_OFF would narrow it.
 
 Generator refitted with the swing offset
    The cascodes and the npn's new feed lowered I_COMP per volt of swing by 7.7% and changed its shape (tcgen_alone
