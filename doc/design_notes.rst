@@ -391,6 +391,21 @@ CI over its CPU budget
    than cores ran at once. The CI run on a clean clone then took 1155 s of wall time and 8078 s of user CPU (135
    CPU-minutes, faults and layout included), with points of 95 to 109 s at worst in the clock benches.
 
+CI over its CPU budget again
+   The clean-clone CI run of the swing-offset generator took 9794 s of user CPU (163 CPU-minutes) and 2034 s of
+   wall time, where two earlier runs of the same tree had taken 133 and 139. Its last bench to end was trimdac at
+   slow_cold (Trim DAC at -40 C from the transient fallback, below), and about a fifth of the whole-macro runs
+   repeated a deck that another bench of the same run had simulated: the model bench's points at its trimmed code
+   are the clock bench's points where both trim to the same code, the supply bench's point at 3.3 V and 27 C is the
+   clock bench's first point at code 64, and model_drift repeats the model bench's block runs at tt. Fixes: a deck
+   is keyed by its text with its included files read in place and comment lines left out, and a bench that asks for
+   a key already run in the same sign-off run takes a copy of its files (caltide/shared.py), so that the clock,
+   supply, model and model_drift benches at tt took 1107 s of CPU together, with every figure equal to the CI
+   run's (signoff sim of the four benches at tt). The whole-macro decks solve with KLU, which took 60 s against 67 s
+   for the point at tt, code 64, with the frequency 2 ppm apart, and gave the clock bench's figures at slow_cold
+   within 0.003% of the CI run's (signoff sim of clock at slow_cold). KLU did not speed the start-up deck (319 s
+   against 295 s at fast_hot), which stays on the default solver.
+
 Trim inside the macro and the swing offset
 ------------------------------------------
 
