@@ -38,11 +38,14 @@ DAC_STEPS = 4
 RING_TAILS = (26e-6, 38e-6, 56e-6)
 # the swing offset's estimate trims fast_hot's hot end near 22 uA, so its grid reaches lower
 OFFSET_RING_TAILS = (18e-6, 26e-6, 38e-6, 56e-6)
-# the 5 C grid and the clock bench's temperatures, so that V_OFF = 0 can be held against the macro
+# the estimate missed the macro by 0.13% at ff_wcs, which trims at 35 uA between the grid's tails, so the
+# estimate's own grid has seven
+ESTIMATE_RING_TAILS = (18e-6, 22e-6, 26e-6, 32e-6, 38e-6, 46e-6, 56e-6)
 # V_OFF of the drawn generator: R_0 hangs from a tap 7 of 40 divider units below VDD12
 SWING_OFFSET = 1.2 * 7 / 40
 # R_0 is scaled with V_OFF so that I_0 stays at this swing, about tt's at 27 C and code 64
 NOMINAL_SWING = 0.66
+# the 5 C grid and the clock bench's temperatures, so that V_OFF = 0 can be held against the macro
 OFFSET_TEMPERATURES = tuple(sorted(set(CURVE_TEMPERATURES) | set(clock.TEMPERATURES)))
 SWING_OFFSETS = (0.0, 0.05, 0.10, 0.12, 0.14, 0.16, 0.18, 0.20, 0.22, 0.25)
 RING_TEMPERATURES = (-40.0, 27.0, 75.0, 125.0)
@@ -610,7 +613,7 @@ def main(arguments):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     os.environ["OMP_NUM_THREADS"] = "1"
     if options.swing_offsets:
-        blocks = Blocks(environment, tails=OFFSET_RING_TAILS, temperatures=OFFSET_RING_TEMPERATURES)
+        blocks = Blocks(environment, tails=ESTIMATE_RING_TAILS, temperatures=OFFSET_RING_TEMPERATURES)
     else:
         blocks = Blocks(environment)
     model = Model(blocks.folder / "model")

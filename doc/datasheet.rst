@@ -202,9 +202,9 @@ From the clock bench at each corner (runs/clock_corners.txt) and the trimdac ben
 
 The trimdac bench runs the DAC inside the bias core: fed by the extracted generator, loaded by rbias, the loop
 through the swing closed, DC over all 128 codes at the corner's temperature, -40, 125 and 27 C. The DAC's own
-ratio I_REF / I_COMP steps by 0.370 to 0.502% at every corner and temperature, with DNL under 0.15 LSB of its half,
+ratio I_REF / I_COMP steps by 0.370 to 0.481% at every corner and temperature, with DNL under 0.11 LSB of its half,
 and I_REF rises at every code, the MSB included. I_REF itself steps further, because I_0 follows the swing that
-I_REF sets; I_REF / V_SW, which stands for f and reads 5 to 6% above f's own step, steps by 0.384 to 0.601%, the
+I_REF sets; I_REF / V_SW, which stands for f and reads 5 to 6% above f's own step, steps by 0.377 to 0.601%, the
 largest at code 0 at 125 C at fast_hot. Over five fixed-seed mismatch samples at tt the ratio's largest step is
 0.480 to 0.491%. The DAC's ideal-input run (trimdac_ideal, 35 uA into a copy of the tail diode) is kept as a block
 check without rows.

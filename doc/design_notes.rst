@@ -502,17 +502,21 @@ Swing offset chosen from the model's estimate
    within 0.07% at slow_cold, ss_bcs and ff_wcs. This is outside the 0.1% asked of it, but where the estimate from
    ring_law alone was up to 0.5% off, since each corner now has its own generator. The largest difference of a
    corner's curve from tt's falls from 1.76% at V_OFF = 0 to 0.89% at 0.14 to 0.16 V and rises again beyond.
+   These figures are of the run on the generator before its refit with the offset; runs/swing_offsets.txt now
+   holds the run on the refitted generator (below).
 
 Estimate between the ring grid's temperatures
    On the refitted generator, the estimate at V_OFF = 0 (the generator as built, no offset added) missed the
    macro's corner curves by up to 0.16% at fast_hot, and its misses lay at -15, 5, 50 and 100 C, between the ring
    grid's temperatures of -40, 27, 75 and 125 C, where a cubic through four points does not follow the bend of
    fast_hot's ring curve. Fix: for the estimate the ring grid takes the clock bench's eight temperatures (the model
-   holds up to eight points an axis). make swing-offsets (runs/swing_offsets.txt) then reproduces the macro within
-   0.070% at fast_hot and ff_hot_low and within 0.100% at slow_cold, but at ff_wcs it is 0.131% off at 75 C and
-   0.113% at 125 C, and at ss_bcs 0.101% at 100 C, so the 0.1% asked of it is still missed at two crossings. Both
-   lie between the ring grid's tail currents (ff_wcs trims at 34.8 uA, between 26 and 38 uA), which is where the
-   next attempt would add points. The same record shows every added offset widening the corners' spread from tt's
+   holds up to eight points an axis). make swing-offsets then reproduced the macro within 0.070% at fast_hot and
+   ff_hot_low and within 0.100% at slow_cold, but at ff_wcs it was 0.131% off at 75 C and 0.113% at 125 C, and at
+   ss_bcs 0.101% at 100 C. Both crossings trim between the ring grid's tail currents (ff_wcs at 34.8 uA, between 26
+   and 38 uA), so a third attempt gave the estimate's grid seven tails from 18 to 56 uA. It moved the misses by
+   less than 0.01% (runs/swing_offsets.txt: 0.126% at ff_wcs at 75 C, 0.111% at slow_cold at 125 C, 0.102% at
+   ss_bcs at 100 C), so the rest lies outside the ring's grid, in the generator's table or the DAC's, and the 0.1%
+   asked of the estimate stays open. The same record shows every added offset widening the corners' spread from tt's
    (0.88% as built, 1.14% with 50 mV more, 1.50% with 100 mV more), so no larger V_OFF would narrow it.
 
 Generator refitted with the swing offset
