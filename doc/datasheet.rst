@@ -173,7 +173,10 @@ and drifts 0.59% (ss, bcs passives), 0.97% (ff, wcs passives) and 1.10% (ff, 125
 Trim
 ----
 
-From the clock bench at each corner (runs/clock_corners.txt) and the trimdac bench of the same CI run.
+From the clock bench at each corner (runs/clock_corners.txt, a CI run on the default linear solver). The CI run kept
+in runs/signoff_table.md, whose whole-macro points solve with KLU, gives the same trimmed codes and drift within
+0.002%, but at fast_hot f at code 64 reads 0.044% lower and at code 127 0.072% higher (spans -25.61% and +34.42%).
+The DAC's figures below are from the trimdac bench of that later run.
 
 .. list-table::
    :header-rows: 1

@@ -403,8 +403,12 @@ CI over its CPU budget again
    supply, model and model_drift benches at tt took 1107 s of CPU together, with every figure equal to the CI
    run's (signoff sim of the four benches at tt). The whole-macro decks solve with KLU, which took 60 s against 67 s
    for the point at tt, code 64, with the frequency 2 ppm apart, and gave the clock bench's figures at slow_cold
-   within 0.003% of the CI run's (signoff sim of clock at slow_cold). KLU did not speed the start-up deck (319 s
-   against 295 s at fast_hot), which stays on the default solver.
+   within 0.003% of the CI run's (signoff sim of clock at slow_cold). At fast_hot the next CI run read f at code
+   64 0.044% lower and at code 127 0.072% higher than before (code 127 had run at the retry's step limit of 0.7 ns
+   before), while the trimmed code's points moved by 0.003% at most, so the faster points carry about 0.05% of
+   solver error at reltol 1e-4. KLU did not speed the start-up deck (319 s against 295 s at fast_hot), which stays
+   on the default solver. The CI run on a clean clone of commit 2d0cf50 then took 1199 s of wall time and 6934 s
+   of user CPU (116 CPU-minutes), against 163; it is still above the 100 aimed at (signoff/pending, ci_cpu).
 
 Trim inside the macro and the swing offset
 ------------------------------------------

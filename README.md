@@ -47,9 +47,9 @@ points at the three corners are listed in runs/clock_corners.txt. doc/datasheet.
 | Frequency after trim at 27 C, 3.3 V | 11.964 to 12.036 MHz | 12.007 (code 64) | 12.016 (code 114) | 12.005 (code 9) | met |
 | Drift over -40 to 125 C after trim | 1.0% at tt, 1.5% at every corner | 0.31% | 0.46% | 1.10% | met |
 | Drift, stretch | 0.4% at tt | 0.31% | | | met (stretch) |
-| Trim span, code 0 and code 127 against code 64 | -24% and +24% | -25.09%, +33.73% | -24.74%, +33.35% | -25.64%, +34.27% | met |
-| Step of f from the trimmed code to each neighbour | 0.2 to 0.55% | 0.397%, 0.522% | 0.427%, 0.424% | 0.509%, 0.511% | met |
-| Largest step of the DAC's ratio inside the bias core, all 128 codes | 0.55% | 0.480% | 0.502% | 0.480% | met |
+| Trim span, code 0 and code 127 against code 64 | -24% and +24% | -25.09%, +33.73% | -24.74%, +33.35% | -25.61%, +34.42% | met |
+| Step of f from the trimmed code to each neighbour | 0.2 to 0.55% | 0.399%, 0.522% | 0.424%, 0.424% | 0.510%, 0.510% | met |
+| Largest step of the DAC's ratio inside the bias core, all 128 codes | 0.55% | 0.480% | 0.480% | 0.480% | met |
 | Largest step of the DAC's ratio, 5 mismatch samples | 0.6% | 0.480 to 0.491% | | | met |
 | Frequency change over VDDH 3.0 to 3.6 V, code 64 | 0.2% | | | 0.002% at worst | met |
 | Duty cycle over the drift sweep | 47 to 53% | | | 50.02 to 50.10% | met |
@@ -59,7 +59,7 @@ points at the three corners are listed in runs/clock_corners.txt. doc/datasheet.
 | Loop gain margin, ldo, replica bias, reference | 10 dB | | | | met, least 12.2 dB (replica bias, slow_cold) |
 | Start-up, VDDH at 90% to CLK within 1% | 20 us | | | 4.26 us at worst (slow_cold) | met |
 | Highest VDD12 at power-up, whole macro | 1.32 V | | | 1.2013 V at worst | met |
-| Model against transistors, -40, 27 and 125 C | 0.3% | 0.037% | 0.125% | 0.081% | met |
+| Model against transistors, -40, 27 and 125 C | 0.3% | 0.035% | 0.125% | 0.082% | met |
 | Area of the drawn generator | 26,000 um2 (goal) | 25,850 um2 | | | drawn, DRC and LVS clean |
 
 The trimmed clock at tt stays within 0.31% of its 27 C frequency from -40 to 125 C, at slow_cold within 0.46% and
@@ -85,8 +85,8 @@ cores' worth at a time (two on 8 cores), and takes about 10 minutes on 8 cores. 
 One bench at one corner runs as `signoff sim signoff/caltide.toml BENCH --corner tt` (corners tt, slow_cold and
 fast_hot). `make test` installs pytest where it is missing, builds everything from source, runs the tests of the
 measurement code and `signoff run` on each configuration in signoff/, and prints signoff/pending. CI runs
-`.ci/run`, which installs what it needs, calls `make test` and prints its wall and CPU time (28 minutes and 133
-CPU-minutes on 8 cores for the run kept in runs/signoff_table.md, within the budget of 150). `make layout` draws the generator with Magic
+`.ci/run`, which installs what it needs, calls `make test` and prints its wall and CPU time (20 minutes and 116
+CPU-minutes on 8 cores for the run kept in runs/signoff_table.md, within the budget of 150 but above the 100 aimed at). `make layout` draws the generator with Magic
 and extracts it, and `signoff run signoff/caltide_tcgen.toml` checks it alone (DRC, LVS, the bench tcgen_alone).
 The real-number model is model/caltide.sv; `make model-test` runs its Icarus testbench and `make model` its bench
 at tt. Longer records are make targets: `make model-records` and `make model-samples` (runs/model_*.txt),
