@@ -571,6 +571,21 @@ V_OFF's error, second attempt, reverted
    current in the zero-current state. The change was reverted; the next attempt keeps the tail's start-up part large
    enough to leave that state at every corner, checked with startup and trimdac at slow_cold before the rest.
 
+V_OFF's error, third attempt, not merged yet
+   Commit e8097c6 (branch voff3) keeps the OTA's tail at a quarter of MBR with no part that follows I_0, so the
+   bias core leaves its zero-current state as before, and takes attempt two's pair (22/2 um in four fingers a
+   side) with loads of 4.2/18 um, which sit ota_d about 120 mV under REFGATE, where the offset's drift over
+   temperature cancels that of its slope with VBP. The long loads' mirror pole took phase from the reference loop,
+   so 20 kOhm of rppd in CC's leg puts a zero at about 5 MHz, and the divider's units are 1 by 21.4 um. On the
+   extracted generator V_OFF moves by 0.002, 0.042 and 0.091 mV from -40 to 125 C at tt, slow_cold and fast_hot and
+   spreads 0.827 mV sigma over 29 samples at tt (2.5 mV at three sigma), both within the plan. Startup (1.74 to 3.99
+   us), trimdac at slow_cold, model_drift at tt (0.278%), ref_loop and bias_loop (49.6 to 85.3 degrees, 12.2 dB or
+   more), tcgen_alone's rows and the clock at tt (0.267% drift, code 63) were met, and DRC and LVS are clean at
+   25,830 um2 (signoff sim of each bench in that commit's tree). Sample 17 of the voff bench hung in ngspice for
+   23 minutes and was stopped, so the samples run is not a pass until that sample's operating point is understood.
+   It is not merged because every record in runs/ and the figures that the datasheet takes from them were made on
+   the present OTA and must be made again with it, along with a CI run.
+
 Real-number model
 -----------------
 
