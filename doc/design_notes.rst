@@ -572,18 +572,25 @@ V_OFF's error, second attempt, reverted
    enough to leave that state at every corner, checked with startup and trimdac at slow_cold before the rest.
 
 V_OFF's error, third attempt, not merged yet
-   Commit e8097c6 (branch voff3) keeps the OTA's tail at a quarter of MBR with no part that follows I_0, so the
-   bias core leaves its zero-current state as before, and takes attempt two's pair (22/2 um in four fingers a
-   side) with loads of 4.2/18 um, which sit ota_d about 120 mV under REFGATE, where the offset's drift over
-   temperature cancels that of its slope with VBP. The long loads' mirror pole took phase from the reference loop,
-   so 20 kOhm of rppd in CC's leg puts a zero at about 5 MHz, and the divider's units are 1 by 21.4 um. On the
-   extracted generator V_OFF moves by 0.002, 0.042 and 0.091 mV from -40 to 125 C at tt, slow_cold and fast_hot and
-   spreads 0.827 mV sigma over 29 samples at tt (2.5 mV at three sigma), both within the plan. Startup (1.74 to 3.99
-   us), trimdac at slow_cold, model_drift at tt (0.278%), ref_loop and bias_loop (49.6 to 85.3 degrees, 12.2 dB or
-   more), tcgen_alone's rows and the clock at tt (0.267% drift, code 63) were met, and DRC and LVS are clean at
-   25,830 um2 (signoff sim of each bench in that commit's tree). Sample 17 of the voff bench hung in ngspice for
-   23 minutes and was stopped, so the samples run is not a pass until that sample's operating point is understood.
-   It is not merged because every record in runs/ and the figures that the datasheet takes from them were made on
+   Commit e8097c6 and its successor 8c2cb46 (branch voff3) keep the OTA's tail at a quarter of MBR with no part
+   that follows I_0, so the bias core leaves its zero-current state as before, and take attempt two's pair (22/2 um
+   in four fingers a side) with loads of 4.2/18 um, which sit ota_d about 120 mV under REFGATE, where the offset's
+   drift over temperature cancels that of its slope with VBP. The long loads' mirror pole took phase from the
+   reference loop, so 20 kOhm of rppd in CC's leg puts a zero at about 5 MHz, and the divider's units are 1 by 21.4
+   um. On the extracted generator V_OFF moves by 0.002, 0.042 and 0.091 mV from -40 to 125 C at tt, slow_cold and
+   fast_hot and spreads 0.827 mV sigma over the 29 samples that finished at tt (2.5 mV at three sigma), both within
+   the plan. Startup (1.74 to 3.99 us), trimdac at slow_cold, model_drift at tt (0.278%), ref_loop and bias_loop
+   (49.6 to 85.3 degrees, 12.2 dB or more), tcgen_alone's rows and the clock at tt (0.267% drift, code 63) were
+   met, and DRC and LVS are clean at 25,830 um2 (signoff sim of each bench in that commit's tree). A first sizing
+   that added a tail part following I_0 (2/2 um from pbias) met V_OFF too, but trimdac at slow_cold then ended its
+   27 C pass in 'timestep too small' at the npn, and on the schematic that part alone raised the sweep's transient
+   fallbacks from one to six, so it was dropped. The bias loop's least phase margin falls from 53.0 to 49.6 degrees
+   at fast_hot, because the reference loop now crosses over at 0.76 to 2.4 MHz instead of about 1.2 to 4.2 MHz.
+   Sample 17 of the voff bench hung for 23 minutes at 125 C, in ngspice's transient fallback after the sweep's jump
+   from a VBP of 0.55 to 0.50 V, and was stopped. Its operating point at 125 C converges from scratch and the same
+   sweep converges in 5 mV steps, which points at the solver rather than the circuit, but the samples run is not a
+   pass until the bench gets past it.
+   It is not mergedbecause every record in runs/ and the figures that the datasheet takes from them were made on
    the present OTA and must be made again with it, along with a CI run.
 
 Real-number model
