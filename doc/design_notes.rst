@@ -408,7 +408,8 @@ CI over its CPU budget again
    before), while the trimmed code's points moved by 0.003% at most, so the faster points carry about 0.05% of
    solver error at reltol 1e-4. KLU did not speed the start-up deck (319 s against 295 s at fast_hot), which stays
    on the default solver. The CI run on a clean clone of commit 2d0cf50 then took 1199 s of wall time and 6934 s
-   of user CPU (116 CPU-minutes), against 163; it is still above the 100 aimed at (signoff/pending, ci_cpu).
+   of user CPU (116 CPU-minutes), against 163, and a second one of commit 6a39da5 took 7327 s (122); it is still
+   above the 100 aimed at (signoff/pending, ci_cpu).
 
 Trim inside the macro and the swing offset
 ------------------------------------------
