@@ -36,7 +36,7 @@ DAC_STEPS = 4
 
 # ring grid, with one more point at a higher VDD12
 RING_TAILS = (26e-6, 38e-6, 56e-6)
-# the swing offset's estimate trims fast_hot's hot end near 22 uA, so its grid reaches lower
+# the generator fit trims fast_hot's hot end near 22 uA, so its grid reaches lower
 OFFSET_RING_TAILS = (18e-6, 26e-6, 38e-6, 56e-6)
 # the estimate missed the macro by 0.13% at ff_wcs, which trims at 35 uA between the grid's tails, so the
 # estimate's own grid has seven
@@ -51,7 +51,7 @@ SWING_OFFSETS = (0.0, 0.05, 0.10, 0.12, 0.14, 0.16, 0.18, 0.20, 0.22, 0.25)
 RING_TEMPERATURES = (-40.0, 27.0, 75.0, 125.0)
 # the estimate is held against the macro within 0.1%, and at fast_hot the ring's curve bends between 75 and 125 C
 # more than a cubic through four temperatures follows, so its grid takes the clock bench's eight
-OFFSET_RING_TEMPERATURES = clock.TEMPERATURES
+ESTIMATE_RING_TEMPERATURES = clock.TEMPERATURES
 RING_SUPPLY_POINT = (38e-6, 27.0)
 RING_SUPPLY_STEP = 0.04
 RING_SKIP = 0.25e-6
@@ -268,7 +268,7 @@ class Blocks:
         self.tails = tails
         self.temperatures = temperatures
         self.folder = pathlib.Path(folder or environment["SIGNOFF_DIR"])
-        self.store_folder = pathlib.Path(environment["SIGNOFF_DIR"])
+        self.store = shared.store_of(environment["SIGNOFF_DIR"])
         self.header = header or environment["SIGNOFF_HEADER"]
         self.netlist = environment["SIGNOFF_NETLIST"]
         self.corner = environment.get("SIGNOFF_CORNER", "corner")
@@ -301,7 +301,7 @@ class Blocks:
                 return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
 
         # a block run that another bench of this run has made (model_drift repeats model's at tt) is copied from it
-        returncode = shared.run_once(shared.store_of(self.store_folder), folder / "run.sp", folder, (output, "ngspice.log"), run)
+        returncode = shared.run_once(self.store, folder / "run.sp", folder, (output, "ngspice.log"), run)
         measure.check_log(folder / "ngspice.log")
         if returncode != 0 or not (folder / output).exists():
             raise measure.MeasureError(f"ngspice failed in {folder}")
@@ -613,7 +613,7 @@ def main(arguments):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     os.environ["OMP_NUM_THREADS"] = "1"
     if options.swing_offsets:
-        blocks = Blocks(environment, tails=ESTIMATE_RING_TAILS, temperatures=OFFSET_RING_TEMPERATURES)
+        blocks = Blocks(environment, tails=ESTIMATE_RING_TAILS, temperatures=ESTIMATE_RING_TEMPERATURES)
     else:
         blocks = Blocks(environment)
     model = Model(blocks.folder / "model")
