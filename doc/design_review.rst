@@ -275,8 +275,9 @@ the three pairs, the matched redraw and the trim lock, and are not in this table
      - The estimate from ring_law alone did not reproduce the built macro at V_OFF = 0 (a tilt of up to 0.5%).
      - high
      - Each corner's own block runs, generator included, in the estimate.
-     - make swing-offsets (runs/swing_offsets.txt): within 0.161% of the macro at V_OFF = 0, outside the 0.1%
-       asked; the corners' tilt itself is left to the refit of the three pairs.
+     - make swing-offsets (runs/swing_offsets.txt): with the ring grid at eight temperatures and seven tail
+       currents, within 0.126% of the macro at V_OFF as built (0.161% before), outside the 0.1% asked and open in
+       signoff/pending (swing_offset_estimate); the corners' tilt itself is left to the refit of the three pairs.
    * - R38
      - The estimate's hot end at fast_hot lay below ring_law's lowest current.
      - high
@@ -297,10 +298,11 @@ the three pairs, the matched redraw and the trim lock, and are not in this table
      - V_OFF had no tolerance: a constant error of about 4 mV or a drift of 0.5 mV over temperature costs the
        drift its margin, and the OTA's offset is about 1.75 mV sigma.
      - medium
-     - V_OFF is a ratio of VDD12 from 40 equal units. The OTA's devices are not enlarged yet; one enlargement was
-       tried and not taken.
+     - V_OFF is a ratio of VDD12 from 40 equal units. A third sizing of the OTA and divider (branch voff3, not
+       merged) meets the tolerance; two earlier ones were tried and not taken.
      - voff bench of signoff/caltide_tcgen.toml (30 samples at tt: 1.94 mV sigma; 0.42 to 0.67 mV over
-       temperature). Open in signoff/pending (v_off_tolerance).
+       temperature; on voff3 0.827 mV sigma over 29 samples and 0.002 to 0.091 mV, one sample hung). Open in
+       signoff/pending (v_off_tolerance).
 
 Cases that held
 ---------------
