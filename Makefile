@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists layout layout-png test unit signoff clock pending record compensation ring-law crossings clean \
-	reltol swing-offsets ring-sizes generator-fit \
+	reltol step-limits swing-offsets ring-sizes generator-fit \
 	model-test model model-records model-samples startup-record plots
 
 all: netlists
@@ -51,6 +51,17 @@ layout-png: build/layout/caltide_tcgen.gds
 unit: model-test
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
+
+# whole-macro points at several step limits against the step_limit bench's reference, failures too
+step-limits: netlists layout
+	-signoff sim signoff/caltide.toml step_limits --corner tt --out build/signoff/step_limits.tt > build/step_limits.tt.txt 2>&1
+	$(MAKE) runs/step_limits_tt.txt
+
+runs/step_limits_tt.txt: build/step_limits.tt.txt
+	{ echo "Written by make step-limits: signoff sim of the bench step_limits at tt (python3 -m caltide.step"; \
+	  echo "--limits 1,0.5,0.3,0.2), then its command.log; limit_* are the extra step limits."; echo; \
+	  cat build/step_limits.tt.txt; echo; cat build/signoff/step_limits.tt/spec/step_limits/tt/command.log; } \
+	  | sed 's#$(CURDIR)/##g' > $@
 
 # the real-number model's testbench, on the case that tests/cases/make_model_case.py writes
 model-test: | build/model

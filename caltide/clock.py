@@ -23,7 +23,7 @@ SETTLE = 1.0e-6
 STOP = 3.0e-6
 LONG_STOP = 4.5e-6
 STEP_LIMIT = 1.0e-9
-RETRY_STEP_LIMIT = 0.7e-9
+RETRY_STEP_LIMIT = 0.7 * STEP_LIMIT
 
 
 def deck(root, header, netlist, code, temperature, supply, vbg, stop=STOP, step_limit=STEP_LIMIT):
@@ -49,6 +49,16 @@ def deck(root, header, netlist, code, temperature, supply, vbg, stop=STOP, step_
 
 
 TRAN = re.compile(r"(?m)^tran \S+ (\S+)")
+
+
+def header_with_reltol(header, folder, reltol):
+    """A copy of the corner's header in folder with its one reltol option set to another value."""
+    text, count = re.subn(r"\breltol=\S+", f"reltol={reltol}", pathlib.Path(header).read_text())
+    if count != 1:
+        raise measure.MeasureError(f"{header}: {count} reltol options where one was expected")
+    path = pathlib.Path(folder) / "header.spice"
+    path.write_text(text)
+    return str(path)
 
 
 def stop_of_deck(path):
@@ -133,7 +143,7 @@ def merged_units(netlist, header, folder):
 
 
 class Bench:
-    def __init__(self, environment, netlist=None):
+    def __init__(self, environment, netlist=None, step_limit=STEP_LIMIT):
         self.root = pathlib.Path.cwd()
         self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
         self.store = shared.store_of(self.folder)
@@ -142,6 +152,7 @@ class Bench:
         self.netlist = merged_units(self.plain, self.header, self.folder)
         self.supply = float(environment["SIGNOFF_VDD"])
         self.vbg = float(environment.get("SIGNOFF_VBG", "1.2"))
+        self.step_limit = step_limit
         self.done = {}
         self.cpu = {}
 
@@ -149,7 +160,7 @@ class Bench:
         key = (code, temperature, supply)
         if key not in self.done:
             folder = self.folder / f"code{code}_{temperature:g}C_{supply:g}V"
-            stop, step_limit, netlist = STOP, STEP_LIMIT, self.netlist
+            stop, step_limit, netlist = STOP, self.step_limit, self.netlist
             for attempt in range(3):
                 try:
                     clock = self.run(folder, code, temperature, supply, stop, step_limit, netlist)
@@ -162,9 +173,9 @@ class Bench:
                 except measure.Stalled:
                     # the npn's model stalled a few points of the extracted generator at one time step, and
                     # any other step limit passed them; a second stall fails the point
-                    if attempt == 2 or step_limit == RETRY_STEP_LIMIT:
+                    if attempt == 2 or step_limit != self.step_limit:
                         raise
-                    step_limit = RETRY_STEP_LIMIT
+                    step_limit = RETRY_STEP_LIMIT / STEP_LIMIT * self.step_limit
                 except measure.NoOperatingPoint:
                     # the operating point of the whole macro is found by stepping, which lost its way at a few
                     # points of the merged netlist and not of the same netlist unmerged; a second failure fails
@@ -239,7 +250,7 @@ def main(arguments, bench=None):
     print(f"drift_pct = {abs(worst[1]):.4f}")
 
     short = [seconds for (_, stop, step_limit, netlist), seconds in bench.cpu.items()
-             if (stop, step_limit, netlist) == (STOP, STEP_LIMIT, bench.netlist)]
+             if (stop, step_limit, netlist) == (STOP, bench.step_limit, bench.netlist)]
     print(f"point_cpu_s = {max(short):.1f}")
     print(f"points = {len(bench.cpu)}")
     print(f"runs_again = {len(bench.cpu) - len(short)}")

@@ -5,8 +5,6 @@ Run by signoff as a command bench with no rows (make reltol).
 
 import concurrent.futures
 import os
-import pathlib
-import re
 import statistics
 import sys
 
@@ -14,15 +12,6 @@ from . import clock, measure
 
 LOOSE = "1e-3"
 CODE = 64
-
-
-def loose_header(header, folder):
-    text, count = re.subn(r"\breltol=\S+", f"reltol={LOOSE}", pathlib.Path(header).read_text())
-    if count != 1:
-        raise measure.MeasureError(f"{header}: {count} reltol options where one was expected")
-    path = folder / "header.spice"
-    path.write_text(text)
-    return str(path)
 
 
 def periods(path):
@@ -41,7 +30,7 @@ def one(bench, name):
     folder = bench.folder / f"code{CODE}_{clock.TRIM_TEMPERATURE:g}C"
     figures = {}
     try:
-        settled = bench.run(folder, CODE, clock.TRIM_TEMPERATURE, clock.TRIM_SUPPLY, clock.STOP, clock.STEP_LIMIT,
+        settled = bench.run(folder, CODE, clock.TRIM_TEMPERATURE, clock.TRIM_SUPPLY, clock.STOP, bench.step_limit,
                             bench.netlist)
         figures[f"{name}_freq_mhz"] = settled.frequency / 1e6
         reason = None
@@ -61,7 +50,7 @@ def main(environment):
     folder = tight.folder / "loose"
     folder.mkdir(parents=True, exist_ok=True)
     loose = clock.Bench(dict(environment, SIGNOFF_DIR=str(folder),
-                             SIGNOFF_HEADER=loose_header(environment["SIGNOFF_HEADER"], folder)))
+                             SIGNOFF_HEADER=clock.header_with_reltol(environment["SIGNOFF_HEADER"], folder, LOOSE)))
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         results = list(pool.map(lambda pair: one(*pair), [(tight, "tight"), (loose, "loose")]))
 

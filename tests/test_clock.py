@@ -109,7 +109,7 @@ class Runs:
 
 def bench_with(tmp_path, outcomes):
     bench = clock.Bench.__new__(clock.Bench)
-    bench.folder, bench.done, bench.cpu = tmp_path, {}, {}
+    bench.folder, bench.done, bench.cpu, bench.step_limit = tmp_path, {}, {}, clock.STEP_LIMIT
     bench.plain, bench.netlist = "cells.spice", "merged_cells.spice"
     bench.run = Runs(outcomes)
     (tmp_path / "code5_27C_3.3V").mkdir()

@@ -1,0 +1,85 @@
+"""Step-limit bench: whole-macro points at the clock bench's own settings against a converged reference.
+
+Run by signoff as a command bench, from the project's root. The reference is the same point with the step limited
+to 0.1 ns at reltol 1e-5, which agrees with 0.2 ns at reltol 1e-4 within 0.005%, so it is taken as converged. The
+bench's own points are the clock bench's points at tt, code 64 and 3.3 V, and share their runs. With --limits it
+runs the points at each of those step limits as well (make step-limits).
+"""
+
+import argparse
+import concurrent.futures
+import os
+import sys
+
+from . import clock, measure, trim
+
+TEMPERATURES = (-40.0, 125.0)
+RECORD_TEMPERATURES = (-40.0, 27.0, 125.0)
+REFERENCE_STEP_LIMIT = 0.1e-9
+REFERENCE_RELTOL = "1e-5"
+
+
+def errors(pairs):
+    """Per cent error of each (name, frequency, reference) against its reference, and the largest."""
+    if not pairs:
+        raise measure.MeasureError("no points to compare")
+    found = []
+    for name, frequency, reference in pairs:
+        if not (frequency > 0 and reference > 0):
+            raise measure.MeasureError(f"no frequency at {name}: {frequency!r} against a reference of {reference!r}")
+        found.append((name, (frequency / reference - 1) * 100))
+    return found, max(abs(value) for _, value in found)
+
+
+def label(limit):
+    return f"{limit * 1e9:g}ns".replace(".", "p")
+
+
+def main(arguments, environment):
+    parser = argparse.ArgumentParser(prog="python3 -m caltide.step")
+    parser.add_argument("--limits", help="step limits in ns, comma-separated, run beside the clock bench's own")
+    parser.add_argument("--workers", type=int, default=2, help="points run side by side")
+    options = parser.parse_args(arguments)
+    temperatures = RECORD_TEMPERATURES if options.limits else TEMPERATURES
+    keys = [(trim.NOMINAL, temperature, clock.TRIM_SUPPLY) for temperature in temperatures]
+
+    benches = {clock.STEP_LIMIT: clock.Bench(environment)}
+    for value in (options.limits or "").split(","):
+        limit = float(value) * 1e-9 if value else clock.STEP_LIMIT
+        if limit not in benches:
+            folder = benches[clock.STEP_LIMIT].folder / label(limit)
+            folder.mkdir(parents=True, exist_ok=True)
+            benches[limit] = clock.Bench(dict(environment, SIGNOFF_DIR=str(folder)), step_limit=limit)
+    folder = benches[clock.STEP_LIMIT].folder / "reference"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = clock.header_with_reltol(environment["SIGNOFF_HEADER"], folder, REFERENCE_RELTOL)
+    reference = clock.Bench(dict(environment, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=header),
+                            step_limit=REFERENCE_STEP_LIMIT)
+
+    # the reference points first, as they take several times a bench point's CPU
+    jobs = [(reference, key) for key in keys] + [(bench, key) for bench in benches.values() for key in keys]
+    with concurrent.futures.ThreadPoolExecutor(options.workers) as pool:
+        results = list(pool.map(lambda job: job[0].point(*job[1]), jobs))
+    converged = {key: settled.frequency for key, (settled, _) in zip(keys, results)}
+    for key in keys:
+        print(f"reference_f_{clock.name_of(key[1])}c_mhz = {converged[key] / 1e6:.6f}")
+    print(f"reference_cpu_s = {max(reference.cpu.values()):.1f}")
+
+    for limit, bench in sorted(benches.items(), reverse=True):
+        prefix = "" if limit == clock.STEP_LIMIT else f"limit_{label(limit)}_"
+        pairs = []
+        for key in keys:
+            settled, _ = bench.point(*key)
+            name = f"{clock.name_of(key[1])}c"
+            print(f"{prefix}f_{name}_mhz = {settled.frequency / 1e6:.6f}")
+            pairs.append((name, settled.frequency, converged[key]))
+        found, worst = errors(pairs)
+        for name, value in found:
+            print(f"{prefix}error_{name}_pct = {value:+.4f}")
+        print(f"{prefix}step_error_pct = {worst:.4f}")
+        print(f"{prefix}point_cpu_s = {max(bench.cpu.values()):.1f}")
+    print(f"step_limit_ns = {clock.STEP_LIMIT * 1e9:g}")
+
+
+if __name__ == "__main__":
+    measure.run_bench("step_limit", lambda: main(sys.argv[1:], dict(os.environ, OMP_NUM_THREADS="1")))
