@@ -58,8 +58,8 @@ step-limits: netlists layout
 	$(MAKE) runs/step_limits_tt.txt
 
 runs/step_limits_tt.txt: build/step_limits.tt.txt
-	{ echo "Written by make step-limits: signoff sim of the bench step_limits at tt (python3 -m caltide.step"; \
-	  echo "--limits 1,0.5,0.3,0.2), then its command.log; limit_* are the extra step limits."; echo; \
+	{ echo "Written by make step-limits: signoff sim of the bench step_limits at tt, then its command.log. Figures"; \
+	  echo "without a prefix are the clock bench's own settings, the others those of --limits (method_limit_)."; echo; \
 	  cat build/step_limits.tt.txt; echo; cat build/signoff/step_limits.tt/spec/step_limits/tt/command.log; } \
 	  | sed 's#$(CURDIR)/##g' > $@
 

@@ -23,11 +23,14 @@ cload clk 0 100f
 xload clock_buffered clk vdigital 0 sg13g2_buf_4
 cbuffered clock_buffered 0 5f
 
+* the clock bench's integration and step limit
+.options method=trap
+
 * a 12 us record: VDDH passes 90% at 4.5 us and the clock needs 16 periods after it to be read as settled,
 * so a start-up of more than about 6 us fails the bench rather than passing it
 .control
 save v(clk) v(vdd12) v(vddh)
-tran 0.2n 12u 0 1n
+tran 0.2n 12u 0 0.4n
 wrdata startup.txt v(clk) v(vdd12) v(vddh)
 .endc
 .end

@@ -16,17 +16,23 @@ TARGET = 12e6
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 3.3
 TEMPERATURES = (-40.0, -15.0, 5.0, 27.0, 50.0, 75.0, 100.0, 125.0)
-# signoff runs the corners' benches side by side, so each bench takes a quarter of the cores: more ngspice runs than
-# cores made each point's CPU time grow by half or more (design notes, CI over its CPU budget)
-WORKERS = max(1, min(4, len(os.sched_getaffinity(0)) // 4))
+# signoff already runs as many benches side by side as there are cores, so a bench takes one worker for every
+# eight cores: twelve points at once on eight cores took a tenth more CPU each than eight (design notes, CI over
+# its CPU budget)
+WORKERS = max(1, min(4, len(os.sched_getaffinity(0)) // 8))
 SETTLE = 1.0e-6
 STOP = 3.0e-6
 LONG_STOP = 4.5e-6
-STEP_LIMIT = 1.0e-9
+# the ring's phase error grows with the step: with gear at 1 ns f read up to 0.19% off a converged run, its sign
+# changing over temperature; the trapezoidal rule at 0.4 ns reads within 0.007% at a third less CPU than gear at
+# 0.2 ns (make step-limits)
+METHOD = "trap"
+STEP_LIMIT = 0.4e-9
 RETRY_STEP_LIMIT = 0.7 * STEP_LIMIT
 
 
-def deck(root, header, netlist, code, temperature, supply, vbg, stop=STOP, step_limit=STEP_LIMIT):
+def deck(root, header, netlist, code, temperature, supply, vbg, stop=STOP, step_limit=STEP_LIMIT, method=METHOD):
+    """A whole-macro point's deck; method None keeps the configuration's integration method."""
     bits = " ".join(f"bit{index}={(code >> index) & 1}" for index in range(7))
     return "\n".join([
         f"* caltide clock, code {code}, {temperature:g} C, VDDH {supply:g} V",
@@ -37,7 +43,7 @@ def deck(root, header, netlist, code, temperature, supply, vbg, stop=STOP, step_
         f".param vddh={supply} vbg={vbg} {bits}",
         f".temp {temperature}",
         # KLU took a tenth less CPU than the default solver on a point at tt, with f 2 ppm apart
-        ".options klu",
+        ".options klu" + (f" method={method}" if method else ""),
         ".control",
         "save v(clk) v(vdd12) i(vddh)",
         f"tran 0.2n {stop} 0 {step_limit}",
@@ -143,7 +149,7 @@ def merged_units(netlist, header, folder):
 
 
 class Bench:
-    def __init__(self, environment, netlist=None, step_limit=STEP_LIMIT):
+    def __init__(self, environment, netlist=None, step_limit=STEP_LIMIT, method=METHOD):
         self.root = pathlib.Path.cwd()
         self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
         self.store = shared.store_of(self.folder)
@@ -153,6 +159,7 @@ class Bench:
         self.supply = float(environment["SIGNOFF_VDD"])
         self.vbg = float(environment.get("SIGNOFF_VBG", "1.2"))
         self.step_limit = step_limit
+        self.method = method
         self.done = {}
         self.cpu = {}
 
@@ -190,7 +197,7 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "clock.txt").unlink(missing_ok=True)
         (folder / "clock.sp").write_text(deck(self.root, self.header, netlist, code, temperature, supply, self.vbg,
-                                              stop, step_limit))
+                                              stop, step_limit, self.method))
         def simulate():
             with open(folder / "ngspice.log", "w") as log:
                 process = subprocess.Popen(["ngspice", "-b", "clock.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

@@ -275,13 +275,14 @@ class Blocks:
         self.supply = float(environment["SIGNOFF_VDD"])
         self.vbg = float(environment.get("SIGNOFF_VBG", "1.2"))
 
-    def deck(self, title, circuit, parameters, control):
+    def deck(self, title, circuit, parameters, control, options=()):
         return "\n".join([
             f"* {title}",
             f'.include "{self.header}"',
             f'.include "{self.netlist}"',
             ".param " + " ".join(f"{name}={value}" for name, value in parameters.items()),
             f'.include "{ROOT}/benches/{circuit}"',
+            *options,
             ".control",
             "set num_threads=1",
             *control,
@@ -364,11 +365,12 @@ class Blocks:
         # the record must reach exactly the stop time that the deck gives
         stop = float(f"{RING_SKIP + RING_PERIODS / slowest:.4g}")
         control = ["save v(clk) v(vdd12) v(vbp)", f"option temp={temperature:g}",
-                   f"tran 0.2n {stop:.4g} 0 1n", "wrdata ring.txt v(clk) v(vdd12) v(vbp)"]
+                   f"tran 0.2n {stop:.4g} 0 {clock.STEP_LIMIT:.3g}", "wrdata ring.txt v(clk) v(vdd12) v(vbp)"]
         parameters = {"tail": f"{tail:.6e}", "vdd12": f"{vdd12:.6f}"}
         name = f"ring_{tail * 1e6:g}ua_{temperature:g}c_{vdd12:.3f}v"
+        # the clock bench's integration and step limit, so that both read f with the same small error
         text = self.deck(f"caltide model: ring at {self.corner}, {tail * 1e6:g} uA, {temperature:g} C", "model_ring.cir",
-                         parameters, control)
+                         parameters, control, [f".options method={clock.METHOD}"])
         path = self.simulate(name, text, "ring.txt")
         settled = measure.clock_of_file(path, stop, RING_SKIP, columns=3)
         rows = measure.read_columns(path, 3)
