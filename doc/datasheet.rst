@@ -88,7 +88,10 @@ estimate of 10 to 30 fF a net at the top level.
 
 The macro's benches drive VBG from 1.2 V through 10 kOhm, each trim pin from 0 or 1.2 V through 1 kOhm, and load
 CLK with 100 fF and an sg13g2_buf_4. Frequency, duty cycle and deviation are measured from CLK's crossings of
-VDD12/2 at the end of each record, over two windows of eight periods that agree within 0.02%.
+VDD12/2 at the end of each record, over two windows of eight periods that agree within 0.02%. Every transient that
+reads a frequency (the whole macro, the model's ring runs, start-up and ring_law) integrates by the trapezoidal
+rule with the step limited to 0.4 ns. The step_limit bench holds the whole macro's points at tt, code 64, within
+0.0068% of the same points run by gear at 0.1 ns and reltol 1e-5 (row 0.01%).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -130,7 +133,7 @@ passives, ff at 125 C and 3.0 V) were run once by make crossings and are listed 
 Frequency and drift
 -------------------
 
-From the clock bench at each corner in the CI run on a clean clone of 2026-12-24, recorded in
+From the clock bench at each corner in the CI run on a clean clone of 2026-12-25 (commit 6c1ba5a), recorded in
 runs/clock_corners.txt. Transistors with the extracted generator.
 
 .. list-table::
@@ -145,38 +148,35 @@ runs/clock_corners.txt. Transistors with the extracted generator.
      - Limit
    * - tt
      - 64
-     - 12.007 MHz
-     - +0.15% / -0.31%
-     - 100 C
+     - 12.009 MHz
+     - +0.09% / -0.28%
+     - -40 C
      - 1.0%, met
    * - slow_cold
      - 114
-     - 12.016 MHz
-     - +0.37% / -0.46%
-     - -40 C
+     - 12.011 MHz
+     - +0.57% / -0.57%
+     - 125 C
      - 1.5%, met
    * - fast_hot
      - 9
-     - 12.005 MHz
-     - +0.58% / -1.10%
+     - 12.014 MHz
+     - +0.49% / -1.01%
      - 100 C
      - 1.5%, met
 
 The trimmed frequency lies within 0.3% of 12.000 MHz at every corner, and tt meets the stretch goal of 0.4%. At the
-fast process the part trims near code 9, where the ring's tail current is lowest; its curve bows by 1.1% at
+fast process the part trims near code 9, where the ring's tail current is lowest; its curve bows by 1.0% at
 100 C, where the single compensation pair cannot follow the ring's hot end at that current. At the crossings of
-transistors against passives (make crossings, runs/crossings.txt, not rows) the part trims at codes 26, 94 and 9
-and drifts 0.59% (ss, bcs passives), 0.97% (ff, wcs passives) and 1.10% (ff, 125 C, 3.0 V).
+transistors against passives (make crossings, runs/crossings.txt, not rows) the part trims at codes CROSS_CODES
+and drifts CROSS_SS (ss, bcs passives), CROSS_FF (ff, wcs passives) and CROSS_HOT (ff, 125 C, 3.0 V).
 
 .. image:: drift.png
 
 Trim
 ----
 
-From the clock bench at each corner (runs/clock_corners.txt, a CI run on the default linear solver). The CI run kept
-in runs/signoff_table.md, whose whole-macro points solve with KLU, gives the same trimmed codes and drift within
-0.002%, but at fast_hot f at code 64 reads 0.044% lower and at code 127 0.072% higher (spans -25.61% and +34.42%).
-The DAC's figures below are from the trimdac bench of that later run.
+From the clock bench at each corner (runs/clock_corners.txt) and the trimdac bench of the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -187,21 +187,21 @@ The DAC's figures below are from the trimdac bench of that later run.
      - slow_cold
      - fast_hot
    * - f at code 0 against code 64
-     - -25.09%
-     - -24.74%
-     - -25.64%
+     - -25.06%
+     - -24.72%
+     - -25.62%
    * - f at code 127 against code 64
-     - +33.73%
-     - +33.35%
-     - +34.27%
+     - +33.64%
+     - +33.28%
+     - +34.31%
    * - f at codes 0, 64, 127
-     - 8.995, 12.007, 16.057 MHz
-     - 7.158, 9.511, 12.684 MHz
-     - 11.457, 15.408, 20.687 MHz
+     - 9.000, 12.009, 16.049 MHz
+     - 7.161, 9.512, 12.678 MHz
+     - 11.466, 15.415, 20.704 MHz
    * - step of f from the trimmed code, down and up
-     - 0.397% / 0.522%
+     - 0.397% / 0.521%
      - 0.427% / 0.424%
-     - 0.509% / 0.511%
+     - 0.507% / 0.508%
 
 The trimdac bench runs the DAC inside the bias core: fed by the extracted generator, loaded by rbias, the loop
 through the swing closed, DC over all 128 codes at the corner's temperature, -40, 125 and 27 C. The DAC's own
@@ -217,7 +217,7 @@ check without rows.
 Supply, current, duty cycle and start-up
 ----------------------------------------
 
-From the signoff run that .ci/run made on a clean clone on 2026-12-24, whose table is kept in
+From the signoff run that .ci/run made on a clean clone on 2026-12-25 (commit 6c1ba5a), whose table is kept in
 runs/signoff_table.md, and the clock points in runs/clock_corners.txt. Transistors with the extracted generator.
 
 .. list-table::
@@ -237,7 +237,7 @@ runs/signoff_table.md, and the clock points in runs/clock_corners.txt. Transisto
      - 50.02 to 50.10%
      - 47 to 53%
    * - Start-up, VDDH at 90% to CLK within 1%
-     - 1.89 to 4.26 us (4.26 us at slow_cold)
+     - 1.89 to 4.21 us (VDDH ramped from 0 in 5 us, code 0; a faster ramp takes longer at slow_cold)
      - 20 us
    * - Highest VDD12 at power-up, whole macro
      - 1.2004 to 1.2013 V
@@ -278,7 +278,7 @@ samples, the OTA's offset and the divider's ratio included, and a change of 0.42
 the corners; the plan's 3 mV at three sigma and 0.5 mV are not met yet (signoff/pending).
 
 With the pair's output units taken out and I_0's share scaled to the same I_COMP at 27 C, the clock at tt trims
-at the same code (64) and drifts from -5.20% at -40 C to +7.44% at 125 C, against -0.31% to +0.15% with the pair
+at the same code (64) and drifts from -5.31% at -40 C to +7.64% at 125 C, against -0.28% to +0.09% with the pair
 (make compensation, runs/compensation_tt.txt).
 
 The generator is drawn by layout/caltide_tcgen.tcl. Each pair is in common centroid with dummies inside its own
@@ -298,9 +298,9 @@ temperature per volt of its reference V_SW - V_OFF, the ring's frequency and swi
 temperature, the DAC's ratio at every code, and VDD12 against VDDH), solves the loop through the swing,
 I_REF = M(code) c(T) (V_SW(I_REF, T) - V_OFF) / R_0(T), by twenty fixed-point steps, and toggles CLK every half
 period. Against the whole transistor macro at -40, 27 and 125 C at the model's own trim code it agrees within
-0.037% at tt, 0.125% at slow_cold and 0.081% at fast_hot (model bench, CI run on a clean clone, runs/model_corners.txt).
-The model's own drift follows the transistors' (0.31% at tt, 0.43% at slow_cold and 0.96% at fast_hot, against
-0.31%, 0.46% and 1.10%).
+0.042% at tt, 0.120% at slow_cold and 0.099% at fast_hot (model bench, CI run on a clean clone of commit 6c1ba5a,
+runs/model_corners.txt). The model's own drift follows the transistors' (0.26% at tt, 0.62% at slow_cold and 0.88%
+at fast_hot, against 0.28%, 0.57% and 1.01%).
 
 .. list-table:: Model against the transistors, model minus macro
    :header-rows: 1
@@ -313,24 +313,26 @@ The model's own drift follows the transistors' (0.31% at tt, 0.43% at slow_cold 
      - 125 C
    * - tt
      - 64
-     - +0.037%
-     - +0.023%
-     - -0.003%
+     - +0.042%
+     - +0.021%
+     - -0.002%
    * - slow_cold
      - 114
-     - +0.093%
-     - +0.065%
-     - +0.125%
+     - +0.090%
+     - +0.073%
+     - +0.120%
    * - fast_hot
      - 9
-     - +0.005%
-     - -0.012%
-     - -0.081%
+     - -0.004%
+     - 0.000%
+     - -0.099%
 
-The model's records are kept in runs/ (make model-records and make model-samples, run on the netlists of the CI run
-above). Its 128-code curve lies within 0.069% at tt and slow_cold and 0.078% at fast_hot of the clock bench's
-points (runs/model_trim_curve.txt). Its temperature curve in 5 C steps drifts 0.33%, 0.43% and 1.01%, so no extreme
-hides between the clock bench's eight temperatures (runs/model_temperature_curve.txt). Its trim search, with the
+The model's records are kept in runs/ (make model-records and make model-samples, run on the sources of the CI run
+above). Its 128-code curve lies within 0.060% at tt, 0.075% at slow_cold and 0.011% at fast_hot of the clock
+bench's points (runs/model_trim_curve.txt). Its temperature curve in 5 C steps drifts 0.26%, 0.62% and 0.93%
+(runs/model_temperature_curve.txt). At tt and slow_cold that is the drift at the clock bench's eight temperatures,
+but at fast_hot the curve bottoms out at 85 C, between the bench's 75 and 100 C, 0.045% beyond the model's figure
+at those temperatures, so the transistors' own figure there may read about that much low. Its trim search, with the
 target at each code's own frequency, returns that code at all 128 codes at every corner, the MSB included
 (runs/model_trim_search.txt). With the generator of each of 30 fixed-seed mismatch samples at tt, the other blocks
 nominal, its drift is 0.38% on average, 0.10% sigma and 0.61% at most (runs/model_samples_tt.txt).

@@ -495,9 +495,39 @@ Trim DAC at -40 C from the transient fallback
 
 Loose reltol
    A whole-macro point at tt, code 64, was run at the configuration's reltol of 1e-4 and at 1e-3 side by side (make
-   reltol, runs/reltol_tt.txt). At 1e-3 it took 31 s of CPU against 53 s, but its frequency read 0.138% low, its
-   periods spread by 1,431 ppm against 45 ppm and its two closing windows did not agree, so it gave no settled
-   frequency. reltol stays at 1e-4.
+   reltol). With gear at a 1 ns step, at 1e-3 it took 31 s of CPU against 53 s, but its frequency read 0.138% low,
+   its periods spread by 1,431 ppm against 45 ppm and its two closing windows did not agree, so it gave no settled
+   frequency. By the trapezoidal rule at 0.4 ns (runs/reltol_tt.txt) it took 42 s against 62 s and settled 0.009%
+   low, but its periods still spread by 1,859 ppm against 44 ppm, which would take most of the 0.01% that the
+   step_limit_error row allows. reltol stays at 1e-4.
+
+Frequency read at a 1 ns step limit
+   Every whole-macro point, the model's ring block runs, the start-up deck and ring_law integrated by gear with the
+   step limited to 1 ns. At that limit the ring's phase had not converged, and the error changed sign with
+   temperature, so every drift curve was tilted: at tt, code 64 and 3.3 V the clock bench read +0.125% at -40 C,
+   -0.026% at 27 C and -0.189% at 125 C against the same points run by gear at 0.1 ns and reltol 1e-5 (make
+   step-limits, runs/step_limits_tt.txt). make reltol had compared two tolerances at the same step limit, and the
+   model's ring block runs carried the same error as the clock bench, so the model agreed with the bench rather
+   than with the converged circuit and neither showed it. Gear's error falls with the square of the step (0.051%
+   at 0.5 ns, 0.018% at 0.3 ns, 0.0053% at 0.2 ns), but at 0.2 ns a point took 108 s of CPU against 70 s at 1 ns,
+   and a signoff run of both configurations took 10940 s of user CPU (182 CPU-minutes). The trapezoidal rule does
+   not damp the ring's phase as gear does, and reads 0.049% off at 1 ns, 0.012% at 0.5 ns and 0.0068% at 0.4 ns,
+   at 67 s a point. Fix: every transient that reads a frequency runs by the trapezoidal rule with the step limited
+   to 0.4 ns (caltide/clock.py), and the project row step_limit_error holds the clock bench's points at tt within
+   0.01% of the gear reference at -40 and 125 C. Trap at 0.4 ns read every point of the three corners' clock
+   benches within 0.011% of gear at 0.2 ns (signoff sim of the clock bench at each corner with both settings). The
+   documents' drift, trim, crossing, compensation and model figures come from runs at these settings. The generator
+   fit (runs/generator_fit.txt) and the ring sizings (runs/ring_sizes.txt) were not run again and keep gear at 1 ns.
+
+CI over its CPU budget, third time
+   With the trapezoidal rule at 0.4 ns a signoff run of both configurations took 9174 s of user CPU (153
+   CPU-minutes) in 1554 s, over the budget of 150. A sampler of every ngspice's CPU time put the clock benches at
+   3575 s (41 points), the model's block runs at 1330 s, the start-up decks at 1180 s, the supply bench at 790 s and
+   the step_limit bench's two reference points at 456 s. Each command bench ran two points side by side on top of
+   the eight benches that signoff runs at once, so up to 13 ngspice runs shared the eight cores, and twelve copies
+   of one point at once on eight cores took 84 s of CPU each against 76 s for eight. Fix: a bench takes one worker
+   for every eight cores. The CI run on a clean clone of commit 6c1ba5a then took 6980 s of user CPU (116
+   CPU-minutes) in 1440 s of wall time, still above the 100 aimed at (signoff/pending, ci_cpu).
 
 Swing offset chosen from the model's estimate
    make swing-offsets (runs/swing_offsets.txt) runs the model's block runs at the three corners and the three

@@ -215,7 +215,8 @@ Review of the built macro
 The built macro was reviewed from its netlists, benches and CI records, and the plan was changed to the swing
 offset after a second reading. The rows below are those that the swing-offset reference, the trim inside the
 macro and the repaired measurement cover. R25, R26, R29 to R31, R34 to R36, R42 and R43 of that review belong to
-the three pairs, the matched redraw and the trim lock, and are not in this table yet.
+the three pairs, the matched redraw and the trim lock, and are not in this table yet. R44 and R45 came from later
+checks of the records against the benches' settings.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +304,16 @@ the three pairs, the matched redraw and the trim lock, and are not in this table
      - voff bench of signoff/caltide_tcgen.toml (30 samples at tt: 1.94 mV sigma; 0.42 to 0.67 mV over
        temperature; on voff3 0.827 mV sigma over 29 samples and 0.002 to 0.091 mV, one sample hung). Open in
        signoff/pending (v_off_tolerance).
+   * - R44
+     - With gear at a 1 ns step, f read up to 0.19% off a converged point, its sign changing with temperature.
+     - medium
+     - Trapezoidal rule at 0.4 ns in every transient that reads f.
+     - step_limit (row step_limit_error); make step-limits.
+   * - R45
+     - The start-up figure gave no ramp or code, and a faster ramp takes longer at slow_cold.
+     - low
+     - The datasheet and README name the 5 us ramp and code 0.
+     - startup at every corner.
 
 Cases that held
 ---------------
