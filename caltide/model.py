@@ -136,14 +136,15 @@ def mean_between(rows, column, start, stop):
 
 
 def agreement(pairs):
-    """Per cent deviation of the model from the transistors for each (name, model, transistor) and the largest."""
+    """Per cent deviation of each (name, frequency, reference), such as the model against the transistors, and the
+    largest in size."""
     if not pairs:
         raise measure.MeasureError("no points to compare")
     deviations = []
-    for name, model, transistors in pairs:
-        if not (model > 0 and transistors > 0):
-            raise measure.MeasureError(f"no frequency at {name}: model {model!r}, transistors {transistors!r}")
-        deviations.append((name, (model / transistors - 1) * 100))
+    for name, frequency, reference in pairs:
+        if not (frequency > 0 and reference > 0):
+            raise measure.MeasureError(f"no frequency at {name}: {frequency!r} against a reference of {reference!r}")
+        deviations.append((name, (frequency / reference - 1) * 100))
     return deviations, max(abs(value) for _, value in deviations)
 
 

@@ -12,24 +12,12 @@ import concurrent.futures
 import os
 import sys
 
-from . import clock, measure, trim
+from . import clock, measure, model, trim
 
 TEMPERATURES = (-40.0, 125.0)
 RECORD_TEMPERATURES = (-40.0, 27.0, 125.0)
 REFERENCE_STEP_LIMIT = 0.1e-9
 REFERENCE_RELTOL = "1e-5"
-
-
-def errors(pairs):
-    """Per cent error of each (name, frequency, reference) against its reference, and the largest."""
-    if not pairs:
-        raise measure.MeasureError("no points to compare")
-    found = []
-    for name, frequency, reference in pairs:
-        if not (frequency > 0 and reference > 0):
-            raise measure.MeasureError(f"no frequency at {name}: {frequency!r} against a reference of {reference!r}")
-        found.append((name, (frequency / reference - 1) * 100))
-    return found, max(abs(value) for _, value in found)
 
 
 def label(method, limit):
@@ -88,7 +76,7 @@ def main(arguments, environment):
             name = f"{clock.name_of(key[1])}c"
             print(f"{prefix}f_{name}_mhz = {settled.frequency / 1e6:.6f}")
             pairs.append((name, settled.frequency, converged[key]))
-        found, worst = errors(pairs)
+        found, worst = model.agreement(pairs)
         for name, value in found:
             print(f"{prefix}error_{name}_pct = {value:+.4f}")
         print(f"{prefix}step_error_pct = {worst:.4f}")

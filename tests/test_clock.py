@@ -29,6 +29,15 @@ def test_deck_sets_the_code_bit_by_bit():
     assert ".temp -40.0" in text and "vddh=3.0" in text
 
 
+def test_deck_sets_the_method_and_step_limit_or_keeps_the_configuration_s_method():
+    text = clock.deck("project", "header.spice", "cells.spice", 64, 27.0, 3.3, 1.2)
+    assert f".options klu method={clock.METHOD}" in text.splitlines()
+    assert f"tran 0.2n {clock.STOP} 0 {clock.STEP_LIMIT}" in text.splitlines()
+    text = clock.deck("project", "header.spice", "cells.spice", 64, 27.0, 3.3, 1.2, step_limit=1e-10, method=None)
+    assert ".options klu" in text.splitlines()
+    assert f"tran 0.2n {clock.STOP} 0 1e-10" in text.splitlines()
+
+
 DAC = """.subckt caltide_trimdac VDD12 VSS ICOMP IREF trim0 trim1 trim2 trim3 trim4 trim5 trim6
 XMU1_1 IREF gate1 VDD12 VDD12 sg13_lv_pmos w=0.7u l=14u ng=1 m=1
 XMU1_2 IREF gate1 VDD12 VDD12 sg13_lv_pmos w=0.7u l=14u ng=1 m=1
