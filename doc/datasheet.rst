@@ -335,4 +335,4 @@ but at fast_hot the curve bottoms out at 85 C, between the bench's 75 and 100 C,
 at those temperatures, so the transistors' own figure there may read about that much low. Its trim search, with the
 target at each code's own frequency, returns that code at all 128 codes at every corner, the MSB included
 (runs/model_trim_search.txt). With the generator of each of 30 fixed-seed mismatch samples at tt, the other blocks
-nominal, its drift is 0.38% on average, 0.10% sigma and 0.61% at most (runs/model_samples_tt.txt).
+nominal, its drift is 0.35% on average, 0.12% sigma and 0.70% at most (runs/model_samples_tt.txt).
