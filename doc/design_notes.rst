@@ -507,17 +507,19 @@ Frequency read at a 1 ns step limit
    temperature, so every drift curve was tilted: at tt, code 64 and 3.3 V the clock bench read +0.125% at -40 C,
    -0.026% at 27 C and -0.189% at 125 C against the same points run by gear at 0.1 ns and reltol 1e-5 (make
    step-limits, runs/step_limits_tt.txt). make reltol had compared two tolerances at the same step limit, and the
-   model's ring block runs carried the same error as the clock bench, so the model agreed with the bench rather
-   than with the converged circuit and neither showed it. Gear's error falls with the square of the step (0.051%
-   at 0.5 ns, 0.018% at 0.3 ns, 0.0053% at 0.2 ns), but at 0.2 ns a point took 108 s of CPU against 70 s at 1 ns,
-   and a signoff run of both configurations took 10940 s of user CPU (182 CPU-minutes). The trapezoidal rule does
-   not damp the ring's phase as gear does, and reads 0.049% off at 1 ns, 0.012% at 0.5 ns and 0.0068% at 0.4 ns,
-   at 67 s a point. Fix: every transient that reads a frequency runs by the trapezoidal rule with the step limited
-   to 0.4 ns (caltide/clock.py), and the project row step_limit_error holds the clock bench's points at tt within
-   0.01% of the gear reference at -40 and 125 C. Trap at 0.4 ns read every point of the three corners' clock
-   benches within 0.011% of gear at 0.2 ns (signoff sim of the clock bench at each corner with both settings). The
-   documents' drift, trim, crossing, compensation and model figures come from runs at these settings. The generator
-   fit (runs/generator_fit.txt) and the ring sizings (runs/ring_sizes.txt) were not run again and keep gear at 1 ns.
+   model's ring block runs carried the same error as the clock bench, so the model agreed with the bench rather than
+   with the converged circuit and neither showed it. Gear's error falls with the square of the step (0.051% at 0.5
+   ns, 0.018% at 0.3 ns, 0.0053% at 0.2 ns), but at 0.2 ns a point took 108 s of CPU against 70 s at 1 ns, and a
+   signoff run of both configurations took 10940 s of user CPU (182 CPU-minutes). The trapezoidal rule does not damp
+   the ring's phase as gear does, and reads 0.049% off at 1 ns, 0.012% at 0.5 ns and 0.0068% at 0.4 ns, at 67 s a
+   point. Fix: the whole macro's points, the model's ring block runs and the start-up deck run by the trapezoidal
+   rule with the step limited to 0.4 ns (caltide/clock.py), and the project row step_limit_error holds the clock
+   bench's points at tt within 0.01% of the gear reference at -40 and 125 C. ring_law runs by gear at 0.2 ns, because
+   the trapezoidal rule's transient operating point failed at one of its 40 points at tt (60 uA, 5 C). Trap at 0.4 ns
+   read every point of the three corners' clock benches within 0.011% of gear at 0.2 ns (signoff sim of the clock
+   bench at each corner with both settings). The documents' drift, trim, crossing, compensation and model figures
+   come from runs at these settings. The generator fit (runs/generator_fit.txt) and the ring sizings
+   (runs/ring_sizes.txt) were not run again and keep gear at 1 ns.
 
 CI over its CPU budget, third time
    With the trapezoidal rule at 0.4 ns a signoff run of both configurations took 9174 s of user CPU (153
