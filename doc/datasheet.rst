@@ -168,8 +168,9 @@ runs/clock_corners.txt. Transistors with the extracted generator.
 The trimmed frequency lies within 0.3% of 12.000 MHz at every corner, and tt meets the stretch goal of 0.4%. At the
 fast process the part trims near code 9, where the ring's tail current is lowest; its curve bows by 1.0% at
 100 C, where the single compensation pair cannot follow the ring's hot end at that current. At the crossings of
-transistors against passives (make crossings, runs/crossings.txt, not rows) the part trims at codes CROSS_CODES
-and drifts CROSS_SS (ss, bcs passives), CROSS_FF (ff, wcs passives) and CROSS_HOT (ff, 125 C, 3.0 V).
+transistors against passives (make crossings, runs/crossings.txt, not rows) the part trims at codes 26, 94 and 9
+and drifts 0.79% (ss, bcs passives, largest at 125 C), 0.88% (ff, wcs passives, at 100 C) and 1.00% (ff, 125 C,
+3.0 V, at 100 C).
 
 .. image:: drift.png
 
