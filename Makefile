@@ -210,11 +210,12 @@ OFFSET_CORNERS := tt slow_cold fast_hot
 OFFSET_CROSSINGS := ss_bcs ff_wcs ff_hot_low
 offsets_of = build/signoff/offsets.$(1)/spec/model_offsets/$(1)/offsets.txt
 
+# three benches at a time with two workers each: with one, the estimate's 58 ring runs a corner outlast 30 minutes
 swing-offsets: netlists layout
-	-printf '%s\n' $(OFFSET_CORNERS) | xargs -P 3 -I{} sh -c 'signoff sim signoff/caltide.toml model_offsets --corner {} \
-	  --out build/signoff/offsets.{} > build/offsets.{}.txt 2>&1'
-	-printf '%s\n' $(OFFSET_CROSSINGS) | xargs -P 3 -I{} sh -c 'signoff sim crossings/caltide_crossings.toml model_offsets \
-	  --corner {} --out build/signoff/offsets.{} > build/offsets.{}.txt 2>&1'
+	-printf '%s\n' $(OFFSET_CORNERS) | CALTIDE_WORKERS=2 xargs -P 3 -I{} sh -c 'signoff sim signoff/caltide.toml \
+	  model_offsets --corner {} --out build/signoff/offsets.{} > build/offsets.{}.txt 2>&1'
+	-printf '%s\n' $(OFFSET_CROSSINGS) | CALTIDE_WORKERS=2 xargs -P 3 -I{} sh -c 'signoff sim crossings/caltide_crossings.toml \
+	  model_offsets --corner {} --out build/signoff/offsets.{} > build/offsets.{}.txt 2>&1'
 	{ echo "Written by make swing-offsets: signoff sim of the bench model_offsets (python3 -m caltide.model --swing-offsets)"; \
 	  echo "at each corner of signoff/caltide.toml and each crossing of crossings/caltide_crossings.toml, then"; \
 	  echo "python3 -m caltide.estimate over their offsets.txt and the clock lines of runs/clock_corners.txt and runs/crossings.txt."; \

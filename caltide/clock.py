@@ -18,8 +18,8 @@ TRIM_SUPPLY = 3.3
 TEMPERATURES = (-40.0, -15.0, 5.0, 27.0, 50.0, 75.0, 100.0, 125.0)
 # signoff already runs as many benches side by side as there are cores, so a bench takes one worker for every
 # eight cores: twelve points at once on eight cores took a tenth more CPU each than eight (design notes, CI over
-# its CPU budget)
-WORKERS = max(1, min(4, len(os.sched_getaffinity(0)) // 8))
+# its CPU budget). A make target that runs few benches at once sets CALTIDE_WORKERS instead
+WORKERS = int(os.environ.get("CALTIDE_WORKERS", "0")) or max(1, min(4, len(os.sched_getaffinity(0)) // 8))
 SETTLE = 1.0e-6
 STOP = 3.0e-6
 LONG_STOP = 4.5e-6

@@ -508,18 +508,22 @@ Frequency read at a 1 ns step limit
    -0.026% at 27 C and -0.189% at 125 C against the same points run by gear at 0.1 ns and reltol 1e-5 (make
    step-limits, runs/step_limits_tt.txt). make reltol had compared two tolerances at the same step limit, and the
    model's ring block runs carried the same error as the clock bench, so the model agreed with the bench rather than
-   with the converged circuit and neither showed it. Gear's error falls with the square of the step (0.051% at 0.5
-   ns, 0.018% at 0.3 ns, 0.0053% at 0.2 ns), but at 0.2 ns a point took 108 s of CPU against 70 s at 1 ns, and a
+   with the converged circuit and neither showed it. Gear's error falls with the square of the step (0.051% at
+   0.5 ns, 0.018% at 0.3 ns, 0.0053% at 0.2 ns), but at 0.2 ns a point took 108 s of CPU against 70 s at 1 ns, and a
    signoff run of both configurations took 10940 s of user CPU (182 CPU-minutes). The trapezoidal rule does not damp
    the ring's phase as gear does, and reads 0.049% off at 1 ns, 0.012% at 0.5 ns and 0.0068% at 0.4 ns, at 67 s a
-   point. Fix: the whole macro's points, the model's ring block runs and the start-up deck run by the trapezoidal
-   rule with the step limited to 0.4 ns (caltide/clock.py), and the project row step_limit_error holds the clock
-   bench's points at tt within 0.01% of the gear reference at -40 and 125 C. ring_law runs by gear at 0.2 ns, because
-   the trapezoidal rule's transient operating point failed at one of its 40 points at tt (60 uA, 5 C). Trap at 0.4 ns
-   read every point of the three corners' clock benches within 0.011% of gear at 0.2 ns (signoff sim of the clock
-   bench at each corner with both settings). The documents' drift, trim, crossing, compensation and model figures
-   come from runs at these settings. The generator fit (runs/generator_fit.txt) and the ring sizings
-   (runs/ring_sizes.txt) were not run again and keep gear at 1 ns.
+   point. Fix: the whole macro's points, the model's ring block runs, the start-up deck and ring_law run by the
+   trapezoidal rule with the step limited to 0.4 ns (caltide/clock.py), and the project row step_limit_error holds
+   the clock bench's points at tt within 0.01% of the gear reference at -40 and 125 C. One of ring_law's 240 points
+   at the corners and crossings then failed: at 60 uA and 5 C at tt its operating point fell back to a transient,
+   which stopped by the trapezoidal rule where gear's had passed. A nodeset of the bandgap input at 1.2 V passed that
+   point but failed another at slow_cold (18 uA, -40 C), and gear at 0.2 ns did not finish ring_law within the
+   bench's 45 minutes at tt and fast_hot with other runs beside it, so the point stays a failure in
+   runs/ring_law.txt. At ff_wcs ring_law now passes, where gear at 1 ns had stopped at node vbg. Trap at 0.4 ns read
+   every point of the three corners' clock benches within 0.011% of gear at 0.2 ns (signoff sim of the clock bench at
+   each corner with both settings). The documents' drift, trim, crossing, compensation and model figures come from
+   runs at these settings. The generator fit (runs/generator_fit.txt) and the ring sizings (runs/ring_sizes.txt) were
+   not run again and keep gear at 1 ns.
 
 CI over its CPU budget, third time
    With the trapezoidal rule at 0.4 ns a signoff run of both configurations took 9174 s of user CPU (153
@@ -529,7 +533,9 @@ CI over its CPU budget, third time
    the eight benches that signoff runs at once, so up to 13 ngspice runs shared the eight cores, and twelve copies
    of one point at once on eight cores took 84 s of CPU each against 76 s for eight. Fix: a bench takes one worker
    for every eight cores. The CI run on a clean clone of commit 6c1ba5a then took 6980 s of user CPU (116
-   CPU-minutes) in 1440 s of wall time, still above the 100 aimed at (signoff/pending, ci_cpu).
+   CPU-minutes) in 1440 s of wall time, still above the 100 aimed at (signoff/pending, ci_cpu). With one worker
+   the model_offsets benches of make swing-offsets outlasted their 30 minutes, so that target gives each of its three
+   benches at a time two workers (CALTIDE_WORKERS) and the bench 60 minutes.
 
 Swing offset chosen from the model's estimate
    make swing-offsets (runs/swing_offsets.txt) runs the model's block runs at the three corners and the three
