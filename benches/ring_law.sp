@@ -19,9 +19,6 @@ cclk clk 0 100f
 * the transient operating point at ff_wcs lost its way at node vbg; the rail is known, as in the clock deck
 .nodeset v(vdd12)=1.2
 
-* the clock bench's integration and step limit
-.options method=trap
-
 .save v(outp) v(outn) v(vbp) v(vdd12) v(xring.n1n) v(xbias.rep)
 .save @n.xring.xmd1a.nsg13_lv_pmos[ids] @n.xring.xmb1a.nsg13_lv_pmos[ids]
 .save @n.xring.xmt1.nsg13_lv_nmos[vds] @n.xring.xmt1.nsg13_lv_nmos[vdss]
@@ -36,9 +33,11 @@ foreach tail 42 18 22 27 60
   foreach celsius 27 -40 -15 5 50 75 100 125
     option temp=$celsius
 
-    * stop after about 30 periods of the slowest corner
+    * stop after about 30 periods of the slowest corner. Gear at 0.2 ns reads f within 0.006% of a converged point,
+    * as the clock bench's trapezoidal rule at 0.4 ns does, but the trapezoidal rule's transient operating point
+    * failed at 60 uA and 5 C at tt and at 18 uA and -40 C at slow_cold, where gear's passes
     let stop = 3.4u * 42 / $tail
-    tran 0.2n $&stop 0 0.4n
+    tran 0.2n $&stop 0 0.2n
     let diff = v(outp) - v(outn)
 
     * two windows of 8 periods at the end of the record

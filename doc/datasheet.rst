@@ -89,8 +89,8 @@ estimate of 10 to 30 fF a net at the top level.
 The macro's benches drive VBG from 1.2 V through 10 kOhm, each trim pin from 0 or 1.2 V through 1 kOhm, and load
 CLK with 100 fF and an sg13g2_buf_4. Frequency, duty cycle and deviation are measured from CLK's crossings of
 VDD12/2 at the end of each record, over two windows of eight periods that agree within 0.02%. The whole macro's
-points, the model's ring runs, the start-up deck and ring_law integrate by the trapezoidal rule with the step
-limited to 0.4 ns. The step_limit bench holds the whole macro's points at tt, code 64, within
+points, the model's ring runs and the start-up deck integrate by the trapezoidal rule with the step limited to
+0.4 ns, and ring_law by gear at 0.2 ns. The step_limit bench holds the whole macro's points at tt, code 64, within
 0.0068% of the same points run by gear at 0.1 ns and reltol 1e-5 (row 0.01%).
 
 .. list-table:: Corners

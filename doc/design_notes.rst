@@ -512,18 +512,16 @@ Frequency read at a 1 ns step limit
    0.5 ns, 0.018% at 0.3 ns, 0.0053% at 0.2 ns), but at 0.2 ns a point took 108 s of CPU against 70 s at 1 ns, and a
    signoff run of both configurations took 10940 s of user CPU (182 CPU-minutes). The trapezoidal rule does not damp
    the ring's phase as gear does, and reads 0.049% off at 1 ns, 0.012% at 0.5 ns and 0.0068% at 0.4 ns, at 67 s a
-   point. Fix: the whole macro's points, the model's ring block runs, the start-up deck and ring_law run by the
-   trapezoidal rule with the step limited to 0.4 ns (caltide/clock.py), and the project row step_limit_error holds
-   the clock bench's points at tt within 0.01% of the gear reference at -40 and 125 C. One of ring_law's 240 points
-   at the corners and crossings then failed: at 60 uA and 5 C at tt its operating point fell back to a transient,
-   which stopped by the trapezoidal rule where gear's had passed. A nodeset of the bandgap input at 1.2 V passed that
-   point but failed another at slow_cold (18 uA, -40 C), and gear at 0.2 ns did not finish ring_law within the
-   bench's 45 minutes at tt and fast_hot with other runs beside it, so the point stays a failure in
-   runs/ring_law.txt. At ff_wcs ring_law now passes, where gear at 1 ns had stopped at node vbg. Trap at 0.4 ns read
-   every point of the three corners' clock benches within 0.011% of gear at 0.2 ns (signoff sim of the clock bench at
-   each corner with both settings). The documents' drift, trim, crossing, compensation and model figures come from
-   runs at these settings. The generator fit (runs/generator_fit.txt) and the ring sizings (runs/ring_sizes.txt) were
-   not run again and keep gear at 1 ns.
+   point. Fix: the whole macro's points, the model's ring block runs and the start-up deck run by the trapezoidal
+   rule with the step limited to 0.4 ns (caltide/clock.py), and the project row step_limit_error holds the clock
+   bench's points at tt within 0.01% of the gear reference at -40 and 125 C. ring_law runs by gear at 0.2 ns: by the
+   trapezoidal rule its operating point fell back to a transient that stopped at 60 uA and 5 C at tt and at 18 uA and
+   -40 C at slow_cold, where gear's passes, and a nodeset of the bandgap input at 1.2 V passed the first of them but
+   not the second. Its bench allows 90 minutes, since gear at 0.2 ns did not finish within 45 at tt and fast_hot with
+   other runs beside it. Trap at 0.4 ns read every point of the three corners' clock benches within 0.011% of gear at
+   0.2 ns (signoff sim of the clock bench at each corner with both settings). The documents' drift, trim, crossing,
+   compensation and model figures come from runs at these settings. The generator fit (runs/generator_fit.txt) and
+   the ring sizings (runs/ring_sizes.txt) were not run again and keep gear at 1 ns.
 
 CI over its CPU budget, third time
    With the trapezoidal rule at 0.4 ns a signoff run of both configurations took 9174 s of user CPU (153

@@ -307,7 +307,7 @@ checks of the records against the benches' settings.
    * - R44
      - With gear at a 1 ns step, f read up to 0.19% off a converged point, its sign changing with temperature.
      - medium
-     - Trapezoidal rule at 0.4 ns in every transient that reads f.
+     - Trapezoidal rule at 0.4 ns; gear at 0.2 ns in ring_law.
      - step_limit (row step_limit_error); make step-limits.
    * - R45
      - The start-up figure gave no ramp or code, and a faster ramp takes longer at slow_cold.

@@ -41,9 +41,10 @@ converter, with estimated wire loads between blocks, and on the compensation gen
 (layout/caltide_tcgen.tcl, capacitance only). Unless a row says otherwise they come from the signoff run that
 .ci/run made on a clean clone on 2026-12-25 (commit 6c1ba5a), whose table is kept in runs/signoff_table.md; the CI
 run of commit 932c8cd gave the same table. The clock bench's points at the three corners are listed in
-runs/clock_corners.txt. The whole macro's points, the model's ring runs, the start-up deck and ring_law integrate
-by the trapezoidal rule with the step limited to 0.4 ns, and the project row step_limit_error holds such points within
-0.01% of the same points run by gear at 0.1 ns and reltol 1e-5. doc/datasheet.rst gives the conditions.
+runs/clock_corners.txt. The whole macro's points, the model's ring runs and the start-up deck integrate by the
+trapezoidal rule with the step limited to 0.4 ns, ring_law by gear at 0.2 ns, and the project row step_limit_error
+holds such points within 0.01% of the same points run by gear at 0.1 ns and reltol 1e-5. doc/datasheet.rst gives
+the conditions.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
