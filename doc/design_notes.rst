@@ -555,10 +555,12 @@ Estimate between the ring grid's temperatures
    ff_hot_low and within 0.100% at slow_cold, but at ff_wcs it was 0.131% off at 75 C and 0.113% at 125 C, and at
    ss_bcs 0.101% at 100 C. Both crossings trim between the ring grid's tail currents (ff_wcs at 34.8 uA, between 26
    and 38 uA), so a third attempt gave the estimate's grid seven tails from 18 to 56 uA. It moved the misses by
-   less than 0.01% (runs/swing_offsets.txt: 0.126% at ff_wcs at 75 C, 0.111% at slow_cold at 125 C, 0.102% at
-   ss_bcs at 100 C), so the rest lies outside the ring's grid, in the generator's table or the DAC's, and the 0.1%
-   asked of the estimate stays open. The same record shows every added offset widening the corners' spread from tt's
-   (0.88% as built, 1.14% with 50 mV more, 1.50% with 100 mV more), so no larger V_OFF would narrow it.
+   less than 0.01% (0.126% at ff_wcs at 75 C, 0.111% at slow_cold at 125 C, 0.102% at ss_bcs at 100 C), so the rest
+   lies outside the ring's grid, in the generator's table or the DAC's, and the 0.1% asked of the estimate stays
+   open. These runs, like those above, took gear's 1 ns step. Run again by the trapezoidal rule at 0.4 ns
+   (runs/swing_offsets.txt), the estimate misses by 0.130% at ff_wcs at 75 C, 0.102% at ss_bcs at 100 C and 0.098%
+   at slow_cold at 125 C, and every added offset still widens the corners' spread from tt's (0.91% as built, 1.18%
+   with 50 mV more, 1.55% with 100 mV more), so no larger V_OFF would narrow it.
 
 Generator refitted with the swing offset
    The cascodes and the npn's new feed lowered I_COMP per volt of swing by 7.7% and changed its shape (tcgen_alone

@@ -277,7 +277,7 @@ checks of the records against the benches' settings.
      - high
      - Each corner's own block runs, generator included, in the estimate.
      - make swing-offsets (runs/swing_offsets.txt): with the ring grid at eight temperatures and seven tail
-       currents, within 0.126% of the macro at V_OFF as built (0.161% before), outside the 0.1% asked and open in
+       currents, within 0.130% of the macro at V_OFF as built (0.161% before), outside the 0.1% asked and open in
        signoff/pending (swing_offset_estimate); the corners' tilt itself is left to the refit of the three pairs.
    * - R38
      - The estimate's hot end at fast_hot lay below ring_law's lowest current.
